@@ -1,0 +1,377 @@
+namespace eval ::whisk::paint {
+    variable template {}
+    variable cell {}
+    variable width 0
+    variable shapes {}
+    variable labels {}
+    variable ports {}
+    variable backend ::whisk::paint::magic
+    variable scale 200                     ;# Magic internal units per um (5 nm)
+    variable wmin 0.42                     ;# narrowest nfet_01v8 and pfet_01v8_hvt bin
+}
+
+source [file join [file dirname [info script]] kitrules.tcl]
+source [file join [file dirname [info script]] template.tcl]
+
+proc ::whisk::paint::use_template {value} {
+    variable template
+    set template $value
+}
+
+proc ::whisk::paint::get {key} {
+    variable template
+    if {![dict exists $template $key]} {
+        error "no template loaded, or it has no $key"
+    }
+    return [dict get $template $key]
+}
+
+proc ::whisk::paint::rule {name} {
+    return [::whisk::kitrules::value $name]
+}
+
+# COORDINATES
+
+proc ::whisk::paint::grid_steps {value step what} {
+    if {![string is double -strict $value]} {
+        error "$what $value is not a number"
+    }
+    set steps [expr {$value / $step}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        error "$what $value is off the $step um grid"
+    }
+    return $whole
+}
+
+proc ::whisk::paint::to_internal {value} {
+    variable scale
+    set grid [get grid]
+    return [expr {[grid_steps $value $grid "coordinate"] * round($grid * $scale)}]
+}
+
+proc ::whisk::paint::snap_down {value} {
+    set grid [get grid]
+    return [format %.3f [expr {floor($value / $grid + 1e-6) * $grid}]]
+}
+
+# BACKENDS
+
+proc ::whisk::paint::magic {action args} {
+    switch -- $action {
+        begin {
+            lassign $args name
+            # load of a new cell name reports an empty error; check the result
+            catch {magic::load $name -silent}
+            if {[magic::cellname list self] ne $name} {
+                error "Magic could not open a new cell $name"
+            }
+            magic::units internal
+            magic::snap internal
+        }
+        paint {
+            lassign $args layer x1 y1 x2 y2
+            magic::box values $x1 $y1 $x2 $y2
+            magic::paint $layer
+        }
+        label {
+            lassign $args layer x1 y1 x2 y2 name number class use
+            magic::box values $x1 $y1 $x2 $y2
+            magic::label $name FreeSans 0.1um 0 0 0 c $layer
+            magic::port make $number
+            magic::port $name class $class
+            magic::port $name use $use
+        }
+        property {
+            lassign $args key value
+            # Mask hints take their rectangles as separate arguments
+            if {[string match MASKHINTS_* $key]} {
+                magic::property $key {*}$value
+            } else {
+                magic::property $key $value
+            }
+        }
+        default {
+            error "unknown paint action $action"
+        }
+    }
+}
+
+# Records shapes in um for tests and for tools that read the drawing
+proc ::whisk::paint::record {action args} {
+    variable shapes
+    variable labels
+    switch -- $action {
+        begin {}
+        paint {
+            lappend shapes $args
+        }
+        label {
+            lappend labels $args
+        }
+        property {}
+    }
+}
+
+# PRIMITIVES
+
+proc ::whisk::paint::rect {layer x1 y1 x2 y2} {
+    variable backend
+    variable shapes
+    foreach {low high axis} [list $x1 $x2 x $y1 $y2 y] {
+        if {[to_internal $low] >= [to_internal $high]} {
+            error "$layer rectangle is empty in $axis: $low to $high"
+        }
+    }
+    $backend paint $layer [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2]
+    if {$backend ne "::whisk::paint::record"} {
+        lappend shapes [list $layer $x1 $y1 $x2 $y2]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc ::whisk::paint::begin {name sites} {
+    variable backend
+    variable cell
+    variable width
+    variable shapes
+    variable labels
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "cell $name: $sites is not a number of sites"
+    }
+    set cell [get library]__$name
+    set width [format %.3f [expr {$sites * [get site_width]}]]
+    set shapes {}
+    set labels {}
+    $backend begin $cell
+    return $cell
+}
+
+# RAILS AND WELLS
+
+proc ::whisk::paint::rails {} {
+    variable width
+    set height [get row_height]
+    set metal [expr {[get rail_met1] / 2.0}]
+    set local [expr {[get rail_li1] / 2.0}]
+    set via [rule ct.1]
+    foreach y [list 0 $height] {
+        rect metal1 0 [expr {$y - $metal}] $width [expr {$y + $metal}]
+        rect locali 0 [expr {$y - $local}] $width [expr {$y + $local}]
+        for {set x [get pin_x0]} {$x < $width} {set x [expr {$x + [get site_width]}]} {
+            rect viali [expr {$x - $via / 2}] [expr {$y - $via / 2}] \
+                [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+        }
+    }
+}
+
+proc ::whisk::paint::wells {} {
+    variable backend
+    variable width
+    variable scale
+    set overhang [get well_overhang]
+    lassign [get nwell] low high
+    rect nwell [expr {-$overhang}] $low [expr {$width + $overhang}] $high
+
+    # pwell carries the VNB label only; Magic writes no GDS layer for it
+    lassign [get nband] band_low band_high
+    rect pwell 0 [expr {-[get rail_li1] / 2.0}] $width [expr {$low - [rule diff/tap.9]}]
+
+    # Implants, the hvt marker and the poly-contact cut as whole-width bands, so abutting cells
+    # and taps see one edge height and no narrow gaps at the cell ends
+    foreach {hint key} {MASKHINTS_NSDM nsdm MASKHINTS_PSDM psdm MASKHINTS_HVTP hvtp MASKHINTS_NPC npc} {
+        lassign [get $key] y1 y2
+        $backend property $hint "0 [to_internal $y1] [to_internal $width] [to_internal $y2]"
+    }
+}
+
+proc ::whisk::paint::finish {} {
+    variable backend
+    variable width
+    $backend property FIXED_BBOX "0 0 [to_internal $width] [to_internal [get row_height]]"
+    $backend property LEFclass CORE
+    $backend property LEFsite [get site]
+    $backend property LEFsymmetry "X Y R90"
+}
+
+# DEVICES
+
+proc ::whisk::paint::band {kind} {
+    switch -- $kind {
+        n { return [get nband] }
+        p { return [get pband] }
+        default { error "device kind $kind is not n or p" }
+    }
+}
+
+# A diffusion run of width w, against the band's outer edge
+proc ::whisk::paint::diffusion {kind x1 x2 w} {
+    variable wmin
+    lassign [band $kind] low high
+    grid_steps $w [get width_grid] "$kind width"
+    if {$w < $wmin - 1e-9} {
+        error "$kind width $w is under $wmin, where the kit has no model bin"
+    }
+    if {$w > $high - $low + 1e-9} {
+        error "$kind width $w does not fit the band {$low $high}"
+    }
+    if {$kind eq "n"} {
+        set y1 $low
+        set y2 [format %.3f [expr {$low + $w}]]
+        set layer ndiffusion
+    } else {
+        set y1 [format %.3f [expr {$high - $w}]]
+        set y2 $high
+        set layer pdiffusion
+    }
+    return [rect $layer $x1 $y1 $x2 $y2]
+}
+
+# A poly column over both runs, with the gate layers where it crosses them
+proc ::whisk::paint::gate {x length ndiff pdiff} {
+    set x2 [format %.3f [expr {$x + $length}]]
+    set overhang [rule poly.8]
+    set bottom [format %.3f [expr {[lindex $ndiff 1] - $overhang}]]
+    set top [format %.3f [expr {[lindex $pdiff 3] + $overhang}]]
+    foreach {diff layer} [list $ndiff [get nmos_layer] $pdiff [get pmos_layer]] {
+        lassign $diff dx1 dy1 dx2 dy2
+        if {$x - $dx1 < [rule poly.7] - 1e-9 || $dx2 - $x2 < [rule poly.7] - 1e-9} {
+            error "gate at $x: diffusion {$diff} extends less than [rule poly.7] um past it (poly.7)"
+        }
+    }
+    rect poly $x $bottom $x2 $top
+    rect [get nmos_layer] $x [lindex $ndiff 1] $x2 [lindex $ndiff 3]
+    rect [get pmos_layer] $x [lindex $pdiff 1] $x2 [lindex $pdiff 3]
+    return [list $x $bottom $x2 $top]
+}
+
+# A column of diffusion contacts at x, as many as fit, centred on the run.
+# Its li1 encloses the column by li.5 at the ends (y) or at the sides (x).
+proc ::whisk::paint::contacts {x diff {enclose y}} {
+    if {$enclose ni {x y}} {
+        error "contact at $x: enclosure direction $enclose is not x or y"
+    }
+    lassign $diff dx1 dy1 dx2 dy2
+    set size [rule licon.1]
+    set space [rule licon.2]
+    set end [rule licon.5c]
+    set side [rule licon.5a]
+    set x2 [format %.3f [expr {$x + $size}]]
+    if {$x - $dx1 < $side - 1e-9 || $dx2 - $x2 < $side - 1e-9} {
+        error "contact at $x: diffusion {$diff} encloses it by less than $side um (licon.5a)"
+    }
+    set room [expr {$dy2 - $dy1 - 2 * $end}]
+    set count [expr {int(floor(($room + $space) / ($size + $space) + 1e-6))}]
+    if {$count < 1} {
+        error "contact at $x: no room in a run of width [expr {$dy2 - $dy1}]"
+    }
+    set span [expr {$count * $size + ($count - 1) * $space}]
+    set y [snap_down [expr {($dy1 + $dy2 - $span) / 2.0}]]
+    set layer [expr {$dy1 < [lindex [get nwell] 0] ? "ndiffc" : "pdiffc"}]
+    set first $y
+    for {set i 0} {$i < $count} {incr i} {
+        rect $layer $x $y $x2 [format %.3f [expr {$y + $size}]]
+        set y [format %.3f [expr {$y + $size + $space}]]
+    }
+    set last [format %.3f [expr {$y - $space}]]
+    set li [rule li.5]
+    if {$enclose eq "y"} {
+        return [rect locali $x [format %.3f [expr {$first - $li}]] $x2 [format %.3f [expr {$last + $li}]]]
+    }
+    return [rect locali [format %.3f [expr {$x - $li}]] $first [format %.3f [expr {$x2 + $li}]] $last]
+}
+
+# A poly contact with its poly and li1 pads; the poly pad reaches the gate
+# column at gate_x (the column's left or right edge, whichever is farther)
+proc ::whisk::paint::gate_contact {x y gate} {
+    set size [rule licon.1]
+    set x2 [format %.3f [expr {$x + $size}]]
+    set y2 [format %.3f [expr {$y + $size}]]
+    lassign [get npc] npc_low npc_high
+    set cut [rule npc.4]
+    if {$y - $npc_low < $cut - 1e-9 || $npc_high - $y2 < $cut - 1e-9} {
+        error "gate contact at $y: the npc band {$npc_low $npc_high} encloses it by less than $cut um (npc.4)"
+    }
+    set poly_side [rule licon.8]
+    set poly_end [rule licon.8a]
+    lassign $gate gx1 gy1 gx2 gy2
+    set px1 [format %.3f [expr {min($x - $poly_side, $gx1)}]]
+    set px2 [format %.3f [expr {max($x2 + $poly_side, $gx2)}]]
+    rect poly $px1 [format %.3f [expr {$y - $poly_end}]] $px2 [format %.3f [expr {$y2 + $poly_end}]]
+    rect polycont $x $y $x2 $y2
+    set li [rule li.5]
+    return [rect locali [format %.3f [expr {$x - $li}]] $y [format %.3f [expr {$x2 + $li}]] $y2]
+}
+
+proc ::whisk::paint::li {x1 y1 x2 y2} {
+    return [rect locali $x1 $y1 $x2 $y2]
+}
+
+# PORTS
+
+proc ::whisk::paint::set_ports {names} {
+    variable ports
+    set ports $names
+}
+
+proc ::whisk::paint::port_number {name} {
+    variable ports
+    set index [lsearch -exact $ports $name]
+    if {$index < 0} {
+        error "port $name is not in the cell's port list {$ports}"
+    }
+    return [expr {$index + 1}]
+}
+
+# A signal pin: li1 labels on the given rectangles of its net, one of
+# which covers a point of the pin grid
+proc ::whisk::paint::pin {name direction args} {
+    variable backend
+    variable width
+    if {[llength $args] == 0} {
+        error "pin $name has no rectangle"
+    }
+    set pitch_x [get site_width]
+    set pitch_y [get track_pitch]
+    set covered 0
+    foreach box $args {
+        if {[llength $box] != 4} {
+            error "pin $name: {$box} is not a rectangle"
+        }
+        lassign $box x1 y1 x2 y2
+        for {set x [get pin_x0]} {$x < $width} {set x [expr {$x + $pitch_x}]} {
+            for {set y [get pin_y0]} {$y < [get row_height]} {set y [expr {$y + $pitch_y}]} {
+                if {$x >= $x1 - 1e-9 && $x <= $x2 + 1e-9 && $y >= $y1 - 1e-9 && $y <= $y2 + 1e-9} {
+                    set covered 1
+                }
+            }
+        }
+    }
+    if {!$covered} {
+        error "pin $name {$args} covers no point of the pin grid"
+    }
+    foreach box $args {
+        lassign $box x1 y1 x2 y2
+        $backend label locali [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2] \
+            $name [port_number $name] $direction signal
+    }
+}
+
+# Supply ports: rails labelled whole on met1, bodies on the wells
+proc ::whisk::paint::supplies {} {
+    variable backend
+    variable width
+    set height [get row_height]
+    set metal [expr {[get rail_met1] / 2.0}]
+    set via [expr {[rule ct.1] / 2.0}]
+    set x [get pin_x0]
+    set ports [list \
+        VGND metal1 0 [expr {-$metal}] $width $metal ground \
+        VNB pwell [expr {$x - $via}] [expr {-$via}] [expr {$x + $via}] $via ground \
+        VPB nwell [expr {$x - $via}] [expr {$height - $via}] [expr {$x + $via}] [expr {$height + $via}] power \
+        VPWR metal1 0 [expr {$height - $metal}] $width [expr {$height + $metal}] power]
+    foreach {name layer x1 y1 x2 y2 use} $ports {
+        $backend label $layer [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2] \
+            $name [port_number $name] bidirectional $use
+    }
+}
