@@ -1,0 +1,64 @@
+# WHISK: cell retargeter and standard-cell libraries for SKY130
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+NPROC := $(shell nproc)
+
+# CELLS
+SC8T_CELLS := inv_1 nand2_1
+SC8T := build/whisk_sc8t
+SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
+	$(SC8T)/mag/whisk_sc8t__$(cell).mag \
+	$(SC8T)/cdl/whisk_sc8t__$(cell).cdl)
+
+PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/build.tcl \
+	cells/cells.tcl templates/sc8t.tcl
+
+.PHONY: all sc8t views test unit signoff pending clean
+all: sc8t block
+
+sc8t: $(SC8T_VIEWS)
+
+# Magic writes the .mag, GDS and LEF of a cell in one run
+$(SC8T)/mag/whisk_sc8t__%.mag: cells/%/%.tcl $(PAINT_SOURCES)
+	@mkdir -p $(SC8T)/log
+	CELL=$* TEMPLATE=templates/sc8t.tcl OUT=$(SC8T) $(MAGIC) whisk/build.tcl \
+		> $(SC8T)/log/$*.log 2>&1 || { tail -n 20 $(SC8T)/log/$*.log; exit 1; }
+	@test -s $(SC8T)/gds/whisk_sc8t__$*.gds && test -s $(SC8T)/lef/whisk_sc8t__$*.lef
+
+$(SC8T)/cdl/whisk_sc8t__%.cdl: cells/%/%.cdl
+	@mkdir -p $(@D)
+	cp $< $@
+
+# Copies built views into libs/ for a commit
+views: sc8t
+	for view in mag cdl lef; do \
+		mkdir -p libs/whisk_sc8t/$$view; \
+		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
+	done
+
+include block/block.mk
+
+# TESTS
+unit:
+	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q tests
+
+signoff: sc8t block
+	signoff run signoff/whisk_sc8t.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# Routed block, filled in with the platform
+.PHONY: block
+block:
