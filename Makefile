@@ -27,13 +27,14 @@ all: sc8t block
 sc8t: $(SC8T_VIEWS)
 
 # Magic writes the .mag, GDS and LEF of a cell in one run
-$(SC8T)/mag/whisk_sc8t__%.mag: cells/%/%.tcl $(PAINT_SOURCES)
+.SECONDEXPANSION:
+$(SC8T)/mag/whisk_sc8t__%.mag: cells/$$*/$$*.tcl $(PAINT_SOURCES)
 	@mkdir -p $(SC8T)/log
 	CELL=$* TEMPLATE=templates/sc8t.tcl OUT=$(SC8T) $(MAGIC) whisk/build.tcl \
 		> $(SC8T)/log/$*.log 2>&1 || { tail -n 20 $(SC8T)/log/$*.log; exit 1; }
 	@test -s $(SC8T)/gds/whisk_sc8t__$*.gds && test -s $(SC8T)/lef/whisk_sc8t__$*.lef
 
-$(SC8T)/cdl/whisk_sc8t__%.cdl: cells/%/%.cdl
+$(SC8T)/cdl/whisk_sc8t__%.cdl: cells/$$*/$$*.cdl
 	@mkdir -p $(@D)
 	cp $< $@
 

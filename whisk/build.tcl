@@ -38,10 +38,13 @@ set cell $::whisk::paint::cell
 foreach folder {mag gds lef} {
     file mkdir [file join $out $folder]
 }
-magic::select top cell
-magic::cellname timestamp $cell 0
 set out [file normalize $out]
 cd [file join $out mag]
+
+# The first save stamps the time; a second one after resetting it writes 0,
+# so a rebuilt .mag equals the committed one
+magic::save $cell
+magic::cellname timestamp $cell 0
 magic::save $cell
 magic::gds write [file join $out gds $cell.gds]
 magic::lef write [file join $out lef $cell.lef]

@@ -68,6 +68,10 @@ proc ::whisk::paint::magic {action args} {
             }
             magic::units internal
             magic::snap internal
+
+            # The tech file locks the standard-cell device types
+            magic::tech unlock [get nmos_layer]
+            magic::tech unlock [get pmos_layer]
         }
         paint {
             lassign $args layer x1 y1 x2 y2
@@ -202,6 +206,43 @@ proc ::whisk::paint::band {kind} {
         p { return [get pband] }
         default { error "device kind $kind is not n or p" }
     }
+}
+
+# X of each column of a diffusion run that starts at x0, packed at the
+# rule spacings. Pattern holds c (contact) and g (gate); the result is
+# the run's left edge, each column's left edge and the run's right edge.
+proc ::whisk::paint::columns {x0 length pattern} {
+    set result [list $x0]
+    set x $x0
+    set previous ""
+    foreach column $pattern {
+        switch -- $column {
+            c {
+                set space [expr {$previous eq "g" ? [rule licon.11] : [rule licon.5a]}]
+                set size [rule licon.1]
+            }
+            g {
+                set space [expr {$previous eq "c" ? [rule licon.11] : [rule poly.7]}]
+                set size $length
+            }
+            default {
+                error "column kind $column is not c or g"
+            }
+        }
+        if {$previous eq "g" && $column eq "g"} {
+            set space [rule poly.2]
+        }
+        set x [format %.3f [expr {$x + $space}]]
+        lappend result $x
+        set x [format %.3f [expr {$x + $size}]]
+        set previous $column
+    }
+    if {$previous eq ""} {
+        error "a diffusion run needs at least one column"
+    }
+    set end [expr {$previous eq "c" ? [rule licon.5a] : [rule poly.7]}]
+    lappend result [format %.3f [expr {$x + $end}]]
+    return $result
 }
 
 # A diffusion run of width w, against the band's outer edge

@@ -9,21 +9,22 @@ whisk::paint::rails
 whisk::paint::wells
 
 # DEVICES
-set ndiff [whisk::paint::diffusion n 0.28 0.96 $n_width]
-set pdiff [whisk::paint::diffusion p 0.28 0.96 $p_width]
-set gate [whisk::paint::gate 0.545 $length $ndiff $pdiff]
+lassign [whisk::paint::columns 0.28 $length {c g c}] left source gate_x drain right
+set ndiff [whisk::paint::diffusion n $left $right $n_width]
+set pdiff [whisk::paint::diffusion p $left $right $p_width]
+set gate [whisk::paint::gate $gate_x $length $ndiff $pdiff]
 
 # SOURCES
-set n_source [whisk::paint::contacts 0.32 $ndiff]
-set p_source [whisk::paint::contacts 0.32 $pdiff]
-whisk::paint::li 0.32 0 0.49 [lindex $n_source 3]
-whisk::paint::li 0.32 [lindex $p_source 1] 0.49 2.72
+set n_source [whisk::paint::contacts $source $ndiff]
+set p_source [whisk::paint::contacts $source $pdiff]
+whisk::paint::li $source 0 [lindex $n_source 2] [lindex $n_source 3]
+whisk::paint::li $source [lindex $p_source 1] [lindex $p_source 2] 2.72
 
 # OUTPUT
-set n_drain [whisk::paint::contacts 0.75 $ndiff]
-set p_drain [whisk::paint::contacts 0.75 $pdiff]
-set y_strap [whisk::paint::li 0.75 [lindex $n_drain 1] 0.92 [lindex $p_drain 3]]
-set y_branch [whisk::paint::li 0.92 1.075 1.235 1.245]
+set n_drain [whisk::paint::contacts $drain $ndiff]
+set p_drain [whisk::paint::contacts $drain $pdiff]
+set y_strap [whisk::paint::li $drain [lindex $n_drain 1] [lindex $n_drain 2] [lindex $p_drain 3]]
+set y_branch [whisk::paint::li [lindex $n_drain 2] 1.075 1.235 1.245]
 
 # INPUT
 set a_pad [whisk::paint::gate_contact 0.175 1.075 $gate]
