@@ -1,0 +1,4 @@
+set layout {
+    name            sc8t
+    library         whisk_sc8t
+}

@@ -1,0 +1,4 @@
+set template {
+    name            sc8t
+    library
+}

@@ -1,0 +1,1 @@
+set template [exec cat templates/sc8t.tcl]

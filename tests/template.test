@@ -1,0 +1,175 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::tests::template {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root whisk kitrules.tcl]
+    source [file join $root whisk template.tcl]
+
+    variable cases [file join $root tests cases template]
+    variable real [file join $root templates sc8t.tcl]
+    variable base [::whisk::template::load $real]
+
+    # LIMITS OF THE REAL TEMPLATE
+    variable grid [dict get $base grid]
+    variable rail_edge [expr {[dict get $base rail_li1] / 2.0}]
+    variable height [dict get $base row_height]
+    variable pitch [dict get $base track_pitch]
+    variable well_to_ndiff [::whisk::kitrules::value diff/tap.9]
+    variable well_over_pdiff [::whisk::kitrules::value diff/tap.8]
+    lassign [dict get $base nband] n_low n_high
+    lassign [dict get $base pband] p_low p_high
+    lassign [dict get $base nwell] well_low well_high
+    lassign [dict get $base npc] npc_low npc_high
+
+    proc length {value} {
+        return [format %.4f $value]
+    }
+
+    # The real template with some values replaced, checked
+    proc variant {args} {
+        variable base
+        ::whisk::template::check variant [dict replace $base {*}$args]
+        return
+    }
+
+    # LOADING
+
+    test template-1.1 {the real template loads} -body {
+        dict get [::whisk::template::load $real] library
+    } -result whisk_sc8t
+
+    test template-1.2 {a missing file fails} -body {
+        ::whisk::template::load [file join $cases absent.tcl]
+    } -returnCodes error -match glob -result {template *absent.tcl: cannot be read}
+
+    test template-1.3 {an unbalanced brace fails} -body {
+        ::whisk::template::load [file join $cases unbalanced.tcl]
+    } -returnCodes error -match glob -result {template *unbalanced.tcl: missing close-brace*}
+
+    test template-1.4 {a command the safe interpreter refuses fails} -body {
+        ::whisk::template::load [file join $cases unsafe.tcl]
+    } -returnCodes error -match glob -result {template *unsafe.tcl: invalid command name "exec"}
+
+    test template-1.5 {a file without a template variable fails} -body {
+        ::whisk::template::load [file join $cases no_template.tcl]
+    } -returnCodes error -match glob -result {template *no_template.tcl: can't read "template"*}
+
+    test template-1.6 {a template that is not a dictionary fails} -body {
+        ::whisk::template::load [file join $cases odd_list.tcl]
+    } -returnCodes error -match glob -result {template *odd_list.tcl: not a list of key and value pairs}
+
+    test template-1.7 {a missing key fails} -body {
+        ::whisk::template::check variant [dict remove $base site]
+    } -returnCodes error -result {template variant: missing site}
+
+    test template-1.8 {an unknown key fails} -body {
+        variant colour red
+    } -returnCodes error -result {template variant: unknown key colour}
+
+    # template.tcl calls ::whisk::kitrules::get but does not source kitrules.tcl,
+    # so it works only after paint.tcl or kitrules.tcl has been sourced
+    test template-1.9 {template.tcl loads a template on its own} -constraints knownBug -setup {
+        set child [interp create]
+    } -body {
+        $child eval [list source [file join $root whisk template.tcl]]
+        dict get [$child eval [list ::whisk::template::load $real]] library
+    } -cleanup {
+        interp delete $child
+    } -result whisk_sc8t
+
+    # GRID
+
+    test template-2.1 {a length off the grid fails} -body {
+        variant nband [list 0.2351 $n_high]
+    } -returnCodes error -result {template variant: nband value 0.2351 is off the 0.005 um grid}
+
+    test template-2.2 {a length on the grid passes} -body {
+        variant nband [list [length [expr {$n_low + $grid}]] $n_high]
+    } -result {}
+
+    test template-2.3 {a row height that is not a whole number of tracks fails} -body {
+        variant row_height [length [expr {$height + $grid}]]
+    } -returnCodes error -match glob -result {template variant: row height * is not a whole number of 0.34 um tracks}
+
+    test template-2.4 {a row height one track taller passes} -body {
+        variant row_height [length [expr {$height + $pitch}]]
+    } -result {}
+
+    # BANDS AND RAILS
+
+    test template-3.1 {an nMOS band that reaches the VGND rail fails} -body {
+        variant nband [list [length $rail_edge] $n_high]
+    } -returnCodes error -match glob -result {template variant: nMOS band starts at *, under the VGND rail}
+
+    test template-3.2 {an nMOS band one step clear of the VGND rail passes} -body {
+        variant nband [list [length [expr {$rail_edge + $grid}]] $n_high]
+    } -result {}
+
+    # The rail check compares 2.72 - 0.085 (2.6350000000000002 in doubles) with no
+    # tolerance, so a pMOS band that ends exactly on the rail edge is accepted
+    test template-3.3 {a pMOS band that reaches the VPWR rail fails} -constraints knownBug -body {
+        variant pband [list $p_low [length [expr {$height - $rail_edge}]]]
+    } -returnCodes error -match glob -result {template variant: pMOS band ends at *, under the VPWR rail}
+
+    test template-3.4 {a pMOS band one step clear of the VPWR rail passes} -body {
+        variant pband [list $p_low [length [expr {$height - $rail_edge - $grid}]]]
+    } -result {}
+
+    test template-3.5 {an nMOS band that reaches the pMOS band fails} -body {
+        variant nband [list $n_low $p_low]
+    } -returnCodes error -match glob -result {template variant: nMOS band * reaches the pMOS band *}
+
+    # The nwell rules leave no template in which the bands come within one step
+    # of each other, so the case below passes the band check and fails on diff/tap.9
+    test template-3.6 {an nMOS band one step short of the pMOS band fails later} -body {
+        variant nband [list $n_low [length [expr {$p_low - $grid}]]]
+    } -returnCodes error -match glob -result {*(diff/tap.9)}
+
+    # NWELL
+
+    test template-4.1 {an nwell edge one step too close to the nMOS band fails} -body {
+        variant nwell [list [length [expr {$n_high + $well_to_ndiff - $grid}]] $well_high]
+    } -returnCodes error -match glob -result {template variant: nwell edge * is closer than 0.34 um to the nMOS band (diff/tap.9)}
+
+    test template-4.2 {an nwell edge at diff/tap.9 from the nMOS band passes} -body {
+        variant nwell [list [length [expr {$n_high + $well_to_ndiff}]] $well_high]
+    } -result {}
+
+    test template-4.3 {an nwell edge one step short of enclosing the pMOS band fails} -body {
+        variant nwell [list [length [expr {$p_low - $well_over_pdiff + $grid}]] $well_high]
+    } -returnCodes error -match glob -result {template variant: nwell edge * encloses the pMOS band by less than 0.18 um (diff/tap.8)}
+
+    test template-4.4 {an nwell edge at diff/tap.8 below the pMOS band passes} -body {
+        variant nwell [list [length [expr {$p_low - $well_over_pdiff}]] $well_high]
+    } -result {}
+
+    test template-4.5 {an nwell top one step short of enclosing the pMOS band fails} -body {
+        variant nwell [list $well_low [length [expr {$p_high + $well_over_pdiff - $grid}]]]
+    } -returnCodes error -match glob -result {template variant: nwell top * encloses the pMOS band by less than 0.18 um (diff/tap.8)}
+
+    test template-4.6 {an nwell top at diff/tap.8 above the pMOS band passes} -body {
+        variant nwell [list $well_low [length [expr {$p_high + $well_over_pdiff}]]]
+    } -result {}
+
+    # NPC
+
+    test template-5.1 {an npc band one step into the nMOS band fails} -body {
+        variant npc [list [length [expr {$n_high - $grid}]] $npc_high]
+    } -returnCodes error -match glob -result {template variant: npc * reaches into a diffusion band}
+
+    test template-5.2 {an npc band down to the nMOS band passes} -body {
+        variant npc [list $n_high $npc_high]
+    } -result {}
+
+    test template-5.3 {an npc band one step into the pMOS band fails} -body {
+        variant npc [list $npc_low [length [expr {$p_low + $grid}]]]
+    } -returnCodes error -match glob -result {template variant: npc * reaches into a diffusion band}
+
+    test template-5.4 {an npc band up to the pMOS band passes} -body {
+        variant npc [list $npc_low $p_low]
+    } -result {}
+
+    cleanupTests
+}
+namespace delete ::tests::template
