@@ -21,7 +21,7 @@ SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
 PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/build.tcl \
 	cells/cells.tcl templates/sc8t.tcl
 
-.PHONY: all sc8t views test unit signoff pending clean
+.PHONY: all sc8t views test unit signoff pending clean probe-licon11
 all: sc8t block
 
 sc8t: $(SC8T_VIEWS)
@@ -47,19 +47,35 @@ views: sc8t
 
 include block/block.mk
 
+# Finding D8: do diffusion contacts 0.050 um from the gate pass under the marker?
+probe-licon11:
+	tests/probe.sh tests/cases/licon11/contact_at_050.patch drc,abutment,lvs
+
 # TESTS
+STAGE := tests/stage.sh
+PYTESTS := $(wildcard tests/test_*.py)
+
+# Tests that need no build; those that read the routed block run after it
 unit:
-	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q tests
+	tclsh tests/all.tcl -notfile block.test
+ifneq ($(PYTESTS),)
+	$(PYTHON) -m pytest -q $(PYTESTS)
+endif
 
 signoff: sc8t block
 	signoff run signoff/whisk_sc8t.toml
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@echo "signoff/pending, $$(grep -cv '^\s*\(#\|$$\)' signoff/pending) open rows:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-test: unit signoff pending
+test:
+	$(STAGE) unit $(MAKE) -s unit
+	$(STAGE) cells $(MAKE) -s sc8t
+	$(STAGE) block $(MAKE) -s block
+	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
+	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
+	@$(MAKE) -s pending
 
 clean:
 	rm -rf build

@@ -3,13 +3,14 @@ namespace import ::tcltest::*
 
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
 
-# runAllTests returns normally on failures, so note them as files end
-set failed 0
+# runAllTests returns normally on failures; its last cleanup holds the totals
+array set totals {Passed 0 Failed 0 Skipped 0}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    if {$numTests(Failed) > 0} {
-        set ::failed 1
+    foreach key {Passed Failed Skipped} {
+        set ::totals($key) $numTests($key)
     }
 }
 runAllTests
-exit $failed
+puts "tcltest: $totals(Passed) passed, $totals(Failed) failed, $totals(Skipped) skipped"
+exit [expr {$totals(Failed) > 0 || $totals(Passed) == 0}]

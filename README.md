@@ -1,0 +1,53 @@
+# WHISK
+
+WHISK is a cell retargeter for SKY130, written in Tcl for Magic 8.3, and the
+two standard-cell libraries it makes. Cells are painted by Magic Tcl scripts
+in whisk_sc8t, a source template of 2.72 um rows that abut sky130_fd_sc_hd.
+WHISK rebuilds them in whisk_sc7t, a dense template of 2.38 um rows. Pull-ups
+are pfet_01v8_hvt and pull-downs nfet_01v8 throughout, because the libraries
+serve leakage studies as well as blocks.
+
+The libraries are characterised by our own ngspice runs and judged by the
+`signoff` command.
+
+## Set-up
+
+```
+make          # builds the libraries through every view, the routed block and the reports
+make test     # unit tests, the build, every signoff run, then the pending list
+```
+
+`.ci/run` installs the Debian and PyPI packages that these use and then runs
+`make test`. The machine must also provide Magic, Netgen, ngspice, KLayout,
+OpenROAD, Yosys, the sky130A kit in `$PDK_ROOT` and OpenROAD-flow-scripts in
+`$FLOW_HOME`.
+
+## Sign-off
+
+The project needs the `signoff` tool. It builds nothing and judges what the
+build wrote, from the configurations in `signoff/`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on the pending list, `signoff/pending`, which also names every cell, row and
+fault of the plan that is not built yet. No release is cut while that list
+holds a row.
+
+The locked limits in `signoff/*.limits.toml` are the specification's and are
+never edited here.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `templates/` | row templates, `sc8t.tcl` (source) |
+| `whisk/` | paint helpers, template reader and the Magic build driver |
+| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL |
+| `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`) |
+| `platform/` | our OpenROAD-flow-scripts platform files |
+| `block/` | the routed test block |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design notes and the design review table |
+| `reports/` | short committed reports |
+| `tests/` | tcltest and pytest suites, `cases/` and `fixtures/` |
+
+`make views` copies the built views into `libs/` for a commit. The `rebuilt`
+check of signoff holds the committed views equal to a fresh build.
