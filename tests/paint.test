@@ -69,15 +69,13 @@ namespace eval ::tests::paint {
         ::whisk::paint::rect locali 0 0.17 0.4 0.1
     } -returnCodes error -result {locali rectangle is empty in y: 0.17 to 0.1}
 
-    # record stores what rect hands the backend, which is Magic internal units
-    # (200 per um), while the magic backend path appends um to the same list
-    test paint-1.6 {the record backend keeps shapes in um} -constraints knownBug -setup fresh -body {
+    test paint-1.6 {the record backend keeps shapes in um} -setup fresh -body {
         ::whisk::paint::rect locali 0 0 0.17 0.17
         lassign [lindex $::whisk::paint::shapes end] layer x1 y1 x2 y2
         list $layer [expr {$x2 == 0.17 && $y2 == 0.17}]
     } -result {locali 1}
 
-    test paint-1.7 {the record backend keeps labels in um} -constraints knownBug -setup fresh -body {
+    test paint-1.7 {the record backend keeps labels in um} -setup fresh -body {
         ::whisk::paint::pin A input {0.06 1.075 0.23 1.245}
         lassign [lindex $::whisk::paint::labels end] layer x1 y1 x2 y2
         list $layer [expr {$x2 == 0.23 && $y2 == 1.245}]

@@ -67,9 +67,8 @@ namespace eval ::tests::template {
         variant colour red
     } -returnCodes error -result {template variant: unknown key colour}
 
-    # template.tcl calls ::whisk::kitrules::get but does not source kitrules.tcl,
-    # so it works only after paint.tcl or kitrules.tcl has been sourced
-    test template-1.9 {template.tcl loads a template on its own} -constraints knownBug -setup {
+    # The retargeter and the site writer read templates without the paint helpers
+    test template-1.9 {template.tcl loads a template on its own} -setup {
         set child [interp create]
     } -body {
         $child eval [list source [file join $root whisk template.tcl]]
@@ -106,9 +105,8 @@ namespace eval ::tests::template {
         variant nband [list [length [expr {$rail_edge + $grid}]] $n_high]
     } -result {}
 
-    # The rail check compares 2.72 - 0.085 (2.6350000000000002 in doubles) with no
-    # tolerance, so a pMOS band that ends exactly on the rail edge is accepted
-    test template-3.3 {a pMOS band that reaches the VPWR rail fails} -constraints knownBug -body {
+    # 2.72 - 0.085 is 2.6350000000000002 in doubles
+    test template-3.3 {a pMOS band that reaches the VPWR rail fails} -body {
         variant pband [list $p_low [length [expr {$height - $rail_edge}]]]
     } -returnCodes error -match glob -result {template variant: pMOS band ends at *, under the VPWR rail}
 

@@ -10,7 +10,6 @@ namespace eval ::whisk::paint {
     variable wmin 0.42                     ;# narrowest nfet_01v8 and pfet_01v8_hvt bin
 }
 
-source [file join [file dirname [info script]] kitrules.tcl]
 source [file join [file dirname [info script]] template.tcl]
 
 proc ::whisk::paint::use_template {value} {
@@ -101,19 +100,23 @@ proc ::whisk::paint::magic {action args} {
     }
 }
 
-# Records shapes in um for tests and for tools that read the drawing
+# Paints nothing; rect keeps every shape in um, and labels are kept here
+# in um, for tests and for tools that read the drawing
 proc ::whisk::paint::record {action args} {
-    variable shapes
     variable labels
+    variable scale
     switch -- $action {
         begin {}
-        paint {
-            lappend shapes $args
-        }
+        paint {}
         label {
-            lappend labels $args
+            lassign $args layer x1 y1 x2 y2 name number class use
+            set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {double($value) / $scale}]}]
+            lappend labels [list $layer {*}$box $name $number $class $use]
         }
         property {}
+        default {
+            error "unknown paint action $action"
+        }
     }
 }
 
@@ -128,9 +131,7 @@ proc ::whisk::paint::rect {layer x1 y1 x2 y2} {
         }
     }
     $backend paint $layer [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2]
-    if {$backend ne "::whisk::paint::record"} {
-        lappend shapes [list $layer $x1 $y1 $x2 $y2]
-    }
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
     return [list $x1 $y1 $x2 $y2]
 }
 

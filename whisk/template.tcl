@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] kitrules.tcl]
+
 namespace eval ::whisk::template {
     variable keys {
         name library grid width_grid site site_width row_height track_pitch
@@ -92,10 +94,10 @@ proc ::whisk::template::check {path template} {
         lassign $pband p_low p_high
         lassign $nwell well_low well_high
         set rail_edge [expr {$rail_li1 / 2.0}]
-        if {$n_low <= $rail_edge} {
+        if {$n_low <= $rail_edge + 1e-9} {
             error "template $path: nMOS band starts at $n_low, under the VGND rail"
         }
-        if {$p_high >= $row_height - $rail_edge} {
+        if {$p_high >= $row_height - $rail_edge - 1e-9} {
             error "template $path: pMOS band ends at $p_high, under the VPWR rail"
         }
         if {$n_high >= $p_low} {
