@@ -1,7 +1,13 @@
 # Cell table of WHISK. Pins are the signal pins; every cell also has
 # VGND, VNB, VPB and VPWR. Keepers name the devices that hold a domino
-# gate's state. Arrival is the latest data edge after CLK rise that a
-# domino cell still evaluates, in ns, set by the operating-point study.
+# gate's state.
+#
+# Arrival is the latest data edge after CLK rise that a domino cell still
+# evaluates, in ns, set by the operating-point study with CLKN driven by
+# dclkdrv_1. It is more than a vector rule: the characteriser writes it into
+# Liberty as a data-to-CLK constraint and into Verilog as a timing check
+# that drives Y to X, so a chain whose later stages arrive too late fails
+# in timing and in simulation.
 
 set cells {
     inv_1 {
@@ -115,7 +121,7 @@ set cells {
         outputs     {Y}
         class       domino
         domains     {domino}
-        release     3
+        release     1
         peer        sky130_fd_sc_hd__clkinv_1
     }
 }

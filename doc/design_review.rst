@@ -1,0 +1,151 @@
+Design review
+=============
+
+This table carries the findings of the design review of the plan and of the
+second review, each with its failing case, its severity, the fix we adopted,
+and the test or run that covers it. Where the covering part is not built
+yet, the row says "not covered yet" and the part stands in
+``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A device narrower than 0.42 um at L over 0.18 um, or pfet_01v8_hvt at
+       W 0.42 um and L 0.45 to 0.6 um at ss, has no model and stops ngspice.
+     - blocks release 2
+     - W_min is 0.42 um for L over 0.18 um, and no cell draws the bad hvt
+       lengths. The paint helpers refuse a width under 0.42 um.
+     - ``tests/devices.test`` loads every (device, W, L) of every CDL at tt
+       and ss, with cases that must fail. ``tests/paint.test`` (paint-2.x)
+       for the width floor. Dense CDLs are not covered yet.
+   * - D2
+     - A two-stage domino chain at 0.40 V never evaluates its second stage.
+     - blocks release 1 (domino)
+     - The domino supply and sizes come from a schematic operating-point
+       study with a chain bench at both corners.
+     - not covered yet (operating-point study, issue 5)
+   * - D3
+     - The hold row at ss alone may pass with the keeper's contact removed.
+     - blocks release 3
+     - The hold row runs at both corners, and the study must show the cell
+       without its keeper failing hold at one corner or more.
+     - not covered yet (hold bench, issue 5)
+   * - D4
+     - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
+     - wrong result
+     - gmin 1e-15 in every deck and in ``[spice] options``.
+     - ``signoff/whisk_sc8t.toml`` sets ``gmin=1e-15``; the device-bin decks
+       set it too. The leakage cross-check against the kit's Liberty is not
+       covered yet (issue 3).
+   * - D5
+     - The CI budget does not close on 2 cores.
+     - blocks a release on 2 cores
+     - One whole signoff run per configuration, stage times and core-minutes
+       printed by CI, and a share of the budget for each stage.
+     - ``tests/stage.sh`` prints each stage of ``make test`` and ``.ci/run``;
+       ``doc/ci_budget.rst`` holds the shares and the measured figures. The
+       2-core projection of the whole plan is open in ``signoff/pending``.
+   * - D6
+     - inv_1 in two supply domains would have one Verilog view.
+     - blocks release 1
+     - Timing views are written per domain.
+     - not covered yet (Verilog writer, issue 3)
+   * - D7
+     - The dense template leaves no li1 room to cross a power column.
+     - wrong result
+     - Dense bands at 0.235 to 0.765 and 1.365 to 2.145 um, contacts chosen
+       per column, trunks on the 5 nm grid.
+     - not covered yet (sc7t template and router, release 2)
+   * - D8
+     - licon.11 at 0.050 um was not proven under the standard-cell marker.
+     - blocks release 2 if 0.050 um fails
+     - Probe our own cells at 0.050 um through signoff's drc before the rule
+       table relies on it; draw at 0.055 um until then.
+     - ``make probe-licon11`` (commit dd9646f): drc in Magic and KLayout,
+       abutment and lvs pass with every contact 0.050 um from its gate. A
+       build whose gates lacked the standard-cell device types failed at
+       0.050 um. See ``reports/licon11_probe.rst``.
+   * - D9
+     - On the sky130hd platform, synthesis and repair would use hd cells.
+     - wrong result
+     - Our own platform folder, assembled in ``build/platform/sc8t``.
+     - ``platform/sc8t`` and ``tests/block.test``, which reads the routed
+       block and fails on any master that is not ours other than the kit's
+       tap and fill cells.
+   * - D10
+     - The planted DRC faults rest on 5 nm of one rule.
+     - a fault could go uncaught
+     - Patches act in the write step, the marker fault is judged on the
+       dense domino configuration, and the poly fault moves a zero-slack
+       gate.
+     - not covered yet (WHISK and its faults, release 2)
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and found five cases, none simulated. Four
+concern domino cells, of which no schematic or layout exists yet, so no
+simulation could show them here. We took each rule into the plan's parts
+and listed the case in ``signoff/pending`` under ``review:``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - case
+     - what fails
+     - rule we adopted
+     - status
+   * - R1
+     - Every keeper starts draining FN at CLK rise, so a third stage whose
+       input arrives at 2 D can hold Y high while Liberty and Verilog, which
+       know only Y = !(A & CLK), say it falls. The window lives only in the
+       cell table and the vectors obey it.
+     - The arrival window becomes data-to-CLK constraints in Liberty and
+       Verilog timing checks that drive Y to X. The domino block's longest
+       chain is simulated at both corners. Written into the cell table's
+       description of ``arrival``.
+     - not built yet
+   * - R2
+     - Benches drive CLKN from an ideal source, but in a block dclkdrv_1
+       carries every evaluation current, so precharge waits on CLKN and
+       gates that discharge together slow each other.
+     - The study, the chain bench and characterisation drive CLKN from
+       dclkdrv_1 at a stated largest fanout, and Liberty carries CLKN arcs
+       and that limit. dclkdrv_1 moves to release 1 in ``cells/cells.tcl``.
+     - not built yet
+   * - R3
+     - The width rule makes KE_n a 0.36 um special nFET with about 1.8 times
+       the current and C_i 0.815 of its size, so FN drains in about 0.45 of
+       the time in the dense cell and a chain with less than twofold margin
+       stops evaluating in sc7t.
+     - The operating-point study runs on the source schematic and on its
+       width-rule dense schematic, and sizes and supply are locked only when
+       both meet every criterion.
+     - not built yet
+   * - R4
+     - After evaluation, R_n leaks from CLK through KP_p and FP to VGND,
+       which a VPWR-only reading misses. Stepped and settled vectors never
+       reach the evaluated state, because the keeper drains FN first.
+     - Each domino state is reached through precharge, CLK rise and a timely
+       data rise, and leakage is the total from every source, CLK, CLKN and
+       the inputs included, in the study and in Liberty.
+     - not built yet
+   * - R5
+     - The plan's estimates give 2 + 4 x 53 = 214 minutes on 2 cores, and
+       139 minutes even if the signoff runs did not slow down, against the
+       hard limit of 120.
+     - A 31-minute budget on 8 cores, split into core-minute shares per
+       stage in ``doc/ci_budget.rst``, which every later stage is sized to.
+     - still open and listed: the case holds by arithmetic, and the
+       projection stays open until all four configurations run
