@@ -76,7 +76,7 @@ orfs_sc8t = $(ORFS) DESIGN_CONFIG=block/sc8t/config.mk $(1) >> $(SC8T_BLOCK)/flo
 	|| { tail -n 30 $(SC8T_BLOCK)/flow.log; exit 1; }
 
 .PHONY: block-sc8t
-block-sc8t: $(SC8T_ROUTED)/6_final.gds
+block-sc8t: sc8t $(SC8T_ROUTED)/6_final.gds
 
 $(SC8T_ROUTED)/6_final.gds: $(SC8T_BLOCK_SOURCES) $(PLATFORM_SC8T_FILES) block/masters.tcl block/block.mk
 	rm -rf $(SC8T_BLOCK)
