@@ -37,7 +37,8 @@ proc ::whisk::lef::macros {path} {
 proc ::whisk::lef::size {macro} {
     if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $macro -> width height]
         || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "[lindex $macro 1] has no SIZE"
+        regexp {MACRO\s+(\S+)} $macro -> name
+        error "$name has no SIZE"
     }
     return [list $width $height]
 }
