@@ -1,0 +1,35 @@
+CI budget
+=========
+
+CI must finish within 120 minutes on a 2-core machine, and we aim for 31
+minutes on the 8-core one. The plan's first estimates (55 minutes on 8 cores)
+project to 2 + 4 x 53 = 214 minutes on 2 cores, so they do not close. We
+therefore budget each stage in core-minutes, the user and system time of
+every process it starts. A stage that keeps every core busy takes its
+core-minutes divided by the cores, so the 2-core wall time of the whole run is
+about the serial stages plus half of the parallel core-minutes.
+
+Shares
+------
+
+Every stage is sized to its share, by grid points, block size and bench
+length, never by dropping a required check. A stage that outgrows its share is
+an open row in ``signoff/pending`` until it is brought back.
+
+===============================================  ============  ===========  ===========
+stage                                            core-minutes  8 cores      2 cores
+===============================================  ============  ===========  ===========
+install and unit tests (serial)                  2             2 min        2 min
+cells: paint, GDS, LEF, extraction, 2 libraries  12            1.5 min      6 min
+characterisation, 4 configurations x 2 corners   64            8 min        32 min
+four routed blocks                               40            5 min        20 min
+four signoff runs with their faults              88            11 min       44 min
+studies and their cross-checks                   20            2.5 min      10 min
+total                                            226           30 min       114 min
+===============================================  ============  ===========  ===========
+
+Measured
+--------
+
+``tests/stage.sh`` prints every stage of ``make test`` with its wall time and
+core-minutes, and ``.ci/run`` adds the install stage and the total.
