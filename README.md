@@ -8,12 +8,14 @@ are pfet_01v8_hvt and pull-downs nfet_01v8 throughout, because the libraries
 serve leakage studies as well as blocks.
 
 The libraries are characterised by our own ngspice runs and judged by the
-`signoff` command.
+`signoff` command. Today whisk_sc8t holds inv_1 and nand2_1 with their
+layout, schematic and LEF views and a small routed block; what the plan holds
+beyond that is listed in `signoff/pending`.
 
 ## Set-up
 
 ```
-make          # builds the libraries through every view, the routed block and the reports
+make          # builds every library's views and the routed block
 make test     # unit tests, the build, every signoff run, then the pending list
 ```
 
