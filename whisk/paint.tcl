@@ -223,15 +223,16 @@ proc ::whisk::paint::columns {x0 length pattern} {
                 set size [rule licon.1]
             }
             g {
-                set space [expr {$previous eq "c" ? [rule licon.11] : [rule poly.7]}]
+                switch -- $previous {
+                    c { set space [rule licon.11] }
+                    g { set space [rule poly.2] }
+                    default { set space [rule poly.7] }
+                }
                 set size $length
             }
             default {
                 error "column kind $column is not c or g"
             }
-        }
-        if {$previous eq "g" && $column eq "g"} {
-            set space [rule poly.2]
         }
         set x [format %.3f [expr {$x + $space}]]
         lappend result $x
