@@ -8,8 +8,10 @@ KIT_TAPFILL := sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1 \
 
 # ORFS
 # Idle OpenMP threads spin by default, which made global placement of the
-# small sc8t block take 15 s on 8 cores instead of 3 s.
-ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+# small sc8t block take 15 s on 8 cores instead of 3 s. The flow's steps are
+# given as several goals of one call and must run in order, so the call takes
+# -j1 even under make -j.
+ORFS := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
 	OPENROAD_EXE=$(shell command -v openroad) YOSYS_EXE=$(shell command -v yosys) \
 	OMP_WAIT_POLICY=PASSIVE
 

@@ -17,15 +17,17 @@ namespace eval ::tests::paint {
         return
     }
 
-    proc contact_count {kind width} {
+    # Contacts in a column of a band-edge run, and the column's li1
+    proc contact_column {kind width args} {
         set diff [::whisk::paint::diffusion $kind 0.28 0.96 $width]
-        ::whisk::paint::contacts 0.32 $diff
-        return [llength [lsearch -all -index 0 -glob $::whisk::paint::shapes *diffc]]
+        set box [::whisk::paint::contacts 0.32 $diff {*}$args]
+        set count [llength [lsearch -all -index 0 -glob $::whisk::paint::shapes *diffc]]
+        return [list $count {*}$box]
     }
 
     # Bottom and top of the contact column, from the li1 of a side-enclosed column
     proc column {diff} {
-        lassign [::whisk::paint::contacts 0.32 $diff x] left bottom right top
+        lassign [::whisk::paint::contacts 0.32 $diff -enclose x] left bottom right top
         return [list $bottom $top]
     }
 
@@ -144,21 +146,21 @@ namespace eval ::tests::paint {
     # DIFFUSION CONTACTS
 
     test paint-4.1 {a contact one step short of licon.5a from the run's left end fails} -setup fresh -body {
-        ::whisk::paint::contacts 0.315 [::whisk::paint::diffusion n 0.28 0.96 0.65]
-    } -returnCodes error -match glob -result {contact at 0.315: diffusion * encloses it by less than 0.04 um (licon.5a)}
+        ::whisk::paint::contacts 0.315 [::whisk::paint::diffusion n 0.28 0.96 0.65] -rail
+    } -returnCodes error -match glob -result {ndiffc column at 0.315: diffusion * encloses it by less than 0.04 um (licon.5a)}
 
     test paint-4.2 {a contact at licon.5a from the run's left end passes} -setup fresh -body {
-        ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65]
-    } -match lengths -result {0.32 0.225 0.49 0.895}
+        ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65] -rail
+    } -match lengths -result {0.32 0 0.49 0.895}
 
     test paint-4.3 {a contact one step short of licon.5a from the run's right end fails} -setup fresh -body {
-        ::whisk::paint::contacts 0.755 [::whisk::paint::diffusion n 0.28 0.96 0.65]
-    } -returnCodes error -match glob -result {contact at 0.755: * (licon.5a)}
+        ::whisk::paint::contacts 0.755 [::whisk::paint::diffusion n 0.28 0.96 0.65] -rail
+    } -returnCodes error -match glob -result {ndiffc column at 0.755: * (licon.5a)}
 
-    test paint-4.4 {contact counts by run width} -setup fresh -body {
+    test paint-4.4 {contact counts of rail columns by run width} -body {
         lmap {kind width} {n 0.42 n 0.55 n 0.65 p 0.87 p 1.00} {
             fresh
-            contact_count $kind $width
+            lindex [contact_column $kind $width -rail] 0
         }
     } -result {1 1 2 2 3}
 
@@ -171,43 +173,112 @@ namespace eval ::tests::paint {
     } -match lengths -result {0.425 0.595}
 
     test paint-4.7 {an unknown enclosure direction fails} -setup fresh -body {
-        ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65] z
+        ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65] -enclose z
     } -returnCodes error -result {contact at 0.32: enclosure direction z is not x or y}
+
+    test paint-4.8 {an unknown option fails} -setup fresh -body {
+        ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65] -join
+    } -returnCodes error -result {contact at 0.32: unknown option -join}
+
+    # DEVICES THAT FILL THE BAND
+
+    test paint-5.1 {a pMOS as wide as the band keeps three side-enclosed drain contacts, li.3 clear of VPWR} -setup fresh -body {
+        contact_column p 1.00 -enclose x
+    } -match lengths -result {3 0.24 1.56 0.57 2.41}
+
+    test paint-5.2 {a pMOS 0.01 um wider than the band fails} -setup fresh -body {
+        contact_column p 1.01 -enclose x
+    } -returnCodes error -result {p width 1.01 does not fit the band {1.485 2.485}}
+
+    test paint-5.3 {an end-enclosed pMOS drain drops to two contacts to keep li.3 from VPWR} -setup fresh -body {
+        contact_column p 1.00
+    } -match lengths -result {2 0.32 1.65 0.49 2.32}
+
+    test paint-5.4 {an nMOS as wide as the band keeps two side-enclosed drain contacts} -setup fresh -body {
+        contact_column n 0.65 -enclose x
+    } -match lengths -result {2 0.24 0.305 0.57 0.815}
+
+    test paint-5.5 {an end-enclosed nMOS drain drops to one contact, raised off VGND} -setup fresh -body {
+        contact_column n 0.65
+    } -match lengths -result {1 0.32 0.395 0.49 0.725}
+
+    test paint-5.6 {a narrow drain moves down off the centre to keep li.3 from VPWR} -setup fresh -body {
+        ::whisk::paint::contacts 0.32 {0.28 2.125 0.96 2.485}
+    } -match lengths -result {0.32 2.135 0.49 2.465}
+
+    test paint-5.7 {a pMOS rail column runs its li1 into VPWR} -setup fresh -body {
+        contact_column p 1.00 -rail
+    } -match lengths -result {3 0.32 1.48 0.49 2.72}
+
+    test paint-5.8 {a column with no room for a contact clear of the rail names the column} -setup fresh -body {
+        ::whisk::paint::contacts 0.32 {0.28 0.235 0.96 0.56}
+    } -returnCodes error -result {ndiffc column at 0.32: no contact fits with its li1 0.17 um (li.3) from the rail li1 at 0.085}
+
+    test paint-5.9 {a run too narrow for any contact fails} -setup fresh -body {
+        ::whisk::paint::contacts 0.32 {0.28 1.5 0.96 1.78} -rail
+    } -returnCodes error -result {pdiffc column at 0.32: no room in a run of width 0.280}
+
+    # LI1 BESIDE THE RAILS
+
+    test paint-6.1 {a strap one grid step inside li.3 of VPWR fails} -setup fresh -body {
+        ::whisk::paint::li 0.6 1.5 0.77 2.47 "Y strap"
+    } -returnCodes error -result {Y strap: li1 at y 2.47 is 0.165 um from the VPWR rail li1, under 0.17 um (li.3)}
+
+    test paint-6.2 {a strap at li.3 from VPWR passes} -setup fresh -body {
+        ::whisk::paint::li 0.6 1.5 0.77 2.465 "Y strap"
+    } -match lengths -result {0.6 1.5 0.77 2.465}
+
+    test paint-6.3 {a strap one grid step inside li.3 of VGND fails} -setup fresh -body {
+        ::whisk::paint::li 0.6 0.25 0.77 0.9 "Y strap"
+    } -returnCodes error -result {Y strap: li1 at y 0.25 is 0.165 um from the VGND rail li1, under 0.17 um (li.3)}
+
+    test paint-6.4 {a strap at li.3 from VGND passes} -setup fresh -body {
+        ::whisk::paint::li 0.6 0.255 0.77 0.9
+    } -match lengths -result {0.6 0.255 0.77 0.9}
+
+    test paint-6.5 {a strap that meets the rail li1 joins it} -setup fresh -body {
+        list [::whisk::paint::li 0.6 1.5 0.77 2.635] [::whisk::paint::li 0.6 0.085 0.77 0.9]
+    } -match lengths -result {{0.6 1.5 0.77 2.635} {0.6 0.085 0.77 0.9}}
+
+    test paint-6.6 {a gate contact is held to li.3 as well} -setup fresh -body {
+        set ::whisk::paint::template [dict replace $::whisk::paint::template npc {0.15 1.345}]
+        ::whisk::paint::gate_contact 0.175 0.25 {0.53 0.105 0.68 2.615}
+    } -returnCodes error -result {gate contact at 0.175: li1 at y 0.25 is 0.165 um from the VGND rail li1, under 0.17 um (li.3)}
 
     # GATE CONTACTS
 
-    test paint-5.1 {a gate contact one step below the npc enclosure fails} -setup fresh -body {
+    test paint-7.1 {a gate contact one step below the npc enclosure fails} -setup fresh -body {
         ::whisk::paint::gate_contact 0.175 1.07 {0.53 0.105 0.68 2.615}
     } -returnCodes error -result {gate contact at 1.07: the npc band {0.975 1.345} encloses it by less than 0.1 um (npc.4)}
 
-    test paint-5.2 {a gate contact one step above the npc enclosure fails} -setup fresh -body {
+    test paint-7.2 {a gate contact one step above the npc enclosure fails} -setup fresh -body {
         ::whisk::paint::gate_contact 0.175 1.08 {0.53 0.105 0.68 2.615}
     } -returnCodes error -match glob -result {gate contact at 1.08: * (npc.4)}
 
-    test paint-5.3 {a gate contact enclosed by npc.4 passes} -setup fresh -body {
+    test paint-7.3 {a gate contact enclosed by npc.4 passes} -setup fresh -body {
         ::whisk::paint::gate_contact 0.175 1.075 {0.53 0.105 0.68 2.615}
     } -match lengths -result {0.095 1.075 0.425 1.245}
 
     # PINS
 
-    test paint-6.1 {a pin one step right of a grid point fails} -setup fresh -body {
+    test paint-8.1 {a pin one step right of a grid point fails} -setup fresh -body {
         ::whisk::paint::pin A input {0.235 1.075 0.405 1.245}
     } -returnCodes error -match glob -result {pin A * covers no point of the pin grid}
 
-    test paint-6.2 {a pin one step above a grid point fails} -setup fresh -body {
+    test paint-8.2 {a pin one step above a grid point fails} -setup fresh -body {
         ::whisk::paint::pin A input {0.06 1.195 0.23 1.365}
     } -returnCodes error -match glob -result {pin A * covers no point of the pin grid}
 
-    test paint-6.3 {a pin whose edge touches a grid point passes} -setup fresh -body {
+    test paint-8.3 {a pin whose edge touches a grid point passes} -setup fresh -body {
         ::whisk::paint::pin A input {0.06 1.075 0.23 1.245}
         lmap label $::whisk::paint::labels {lrange $label 5 end}
     } -result {{A 1 input signal}}
 
-    test paint-6.4 {a pin that is not a port of the cell fails} -setup fresh -body {
+    test paint-8.4 {a pin that is not a port of the cell fails} -setup fresh -body {
         ::whisk::paint::pin Z input {0.06 1.075 0.23 1.245}
     } -returnCodes error -result {port Z is not in the cell's port list {A VGND VNB VPB VPWR Y}}
 
-    test paint-6.5 {a pin without a rectangle fails} -setup fresh -body {
+    test paint-8.5 {a pin without a rectangle fails} -setup fresh -body {
         ::whisk::paint::pin A input
     } -returnCodes error -result {pin A has no rectangle}
 
@@ -253,7 +324,7 @@ namespace eval ::tests::paint {
     variable name
     foreach name $names {
         if {[file exists [file join $root cells $name $name.tcl]]} {
-            test paint-7.$name "cell $name labels exactly its ports, in port order" -body {
+            test paint-9.$name "cell $name labels exactly its ports, in port order" -body {
                 check_cell $name
             } -result ok
         }

@@ -288,40 +288,96 @@ proc ::whisk::paint::gate {x length ndiff pdiff} {
     return [list $x $bottom $x2 $top]
 }
 
-# A column of diffusion contacts at x, as many as fit, centred on the run.
-# Its li1 encloses the column by li.5 at the ends (y) or at the sides (x).
-proc ::whisk::paint::contacts {x diff {enclose y}} {
+# Edges of the rail li1 that faces a band: the top of VGND's for the nMOS
+# band, the bottom of VPWR's for the pMOS band
+proc ::whisk::paint::rail_edge {kind} {
+    set half [expr {[get rail_li1] / 2.0}]
+    switch -- $kind {
+        n { return [format %.3f $half] }
+        p { return [format %.3f [expr {[get row_height] - $half}]] }
+        default { error "device kind $kind is not n or p" }
+    }
+}
+
+# A column of diffusion contacts at x, as many as fit, centred on the run
+# where they can be. Its li1 encloses the column by li.5 at the ends (y) or
+# at the sides (x). A column given -rail has its li1 carried on to the rail
+# of its band. Any other column keeps its li1 li.3 from that rail's li1, so
+# it may hold fewer contacts or sit off the centre of the run.
+proc ::whisk::paint::contacts {x diff args} {
+    set enclose y
+    set to_rail 0
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        switch -- [lindex $args $index] {
+            -enclose { set enclose [lindex $args [incr index]] }
+            -rail { set to_rail 1 }
+            default { error "contact at $x: unknown option [lindex $args $index]" }
+        }
+    }
     if {$enclose ni {x y}} {
         error "contact at $x: enclosure direction $enclose is not x or y"
     }
     lassign $diff dx1 dy1 dx2 dy2
+    set kind [expr {$dy1 < [lindex [get nwell] 0] ? "n" : "p"}]
+    set layer ${kind}diffc
+    set what "$layer column at $x"
     set size [rule licon.1]
     set space [rule licon.2]
     set end [rule licon.5c]
     set side [rule licon.5a]
+    set li [rule li.5]
     set x2 [format %.3f [expr {$x + $size}]]
     if {$x - $dx1 < $side - 1e-9 || $dx2 - $x2 < $side - 1e-9} {
-        error "contact at $x: diffusion {$diff} encloses it by less than $side um (licon.5a)"
+        error "$what: diffusion {$diff} encloses it by less than $side um (licon.5a)"
     }
-    set room [expr {$dy2 - $dy1 - 2 * $end}]
-    set count [expr {int(floor(($room + $space) / ($size + $space) + 1e-6))}]
+
+    # Room for the contacts, less the rail spacing of a column off the rail
+    set low [expr {$dy1 + $end}]
+    set high [expr {$dy2 - $end}]
+    set li_end [expr {$enclose eq "y" ? $li : 0}]
+    set rail [rail_edge $kind]
+    if {!$to_rail} {
+        set keep [expr {[rule li.3] + $li_end}]
+        if {$kind eq "n"} {
+            set low [expr {max($low, $rail + $keep)}]
+        } else {
+            set high [expr {min($high, $rail - $keep)}]
+        }
+    }
+    if {$dy2 - $dy1 - 2 * $end < $size - 1e-9} {
+        error "$what: no room in a run of width [format %.3f [expr {$dy2 - $dy1}]]"
+    }
+    set count [expr {int(floor(($high - $low + $space) / ($size + $space) + 1e-6))}]
     if {$count < 1} {
-        error "contact at $x: no room in a run of width [expr {$dy2 - $dy1}]"
+        error "$what: no contact fits with its li1 [rule li.3] um (li.3) from the rail li1 at $rail"
     }
     set span [expr {$count * $size + ($count - 1) * $space}]
     set y [snap_down [expr {($dy1 + $dy2 - $span) / 2.0}]]
-    set layer [expr {$dy1 < [lindex [get nwell] 0] ? "ndiffc" : "pdiffc"}]
+    if {$y < $low - 1e-9} {
+        set y [format %.3f $low]
+    } elseif {$y + $span > $high + 1e-9} {
+        set y [format %.3f [expr {$high - $span}]]
+    }
+
     set first $y
     for {set i 0} {$i < $count} {incr i} {
         rect $layer $x $y $x2 [format %.3f [expr {$y + $size}]]
         set y [format %.3f [expr {$y + $size + $space}]]
     }
     set last [format %.3f [expr {$y - $space}]]
-    set li [rule li.5]
     if {$enclose eq "y"} {
-        return [rect locali $x [format %.3f [expr {$first - $li}]] $x2 [format %.3f [expr {$last + $li}]]]
+        set box [list $x [format %.3f [expr {$first - $li}]] $x2 [format %.3f [expr {$last + $li}]]]
+    } else {
+        set box [list [format %.3f [expr {$x - $li}]] $first [format %.3f [expr {$x2 + $li}]] $last]
     }
-    return [rect locali [format %.3f [expr {$x - $li}]] $first [format %.3f [expr {$x2 + $li}]] $last]
+    if {$to_rail} {
+        if {$kind eq "n"} {
+            lset box 1 0
+        } else {
+            lset box 3 [get row_height]
+        }
+    }
+    return [li {*}$box $what]
 }
 
 # A poly contact with its poly and li1 pads; the poly pad reaches the gate
@@ -343,10 +399,20 @@ proc ::whisk::paint::gate_contact {x y gate} {
     rect poly $px1 [format %.3f [expr {$y - $poly_end}]] $px2 [format %.3f [expr {$y2 + $poly_end}]]
     rect polycont $x $y $x2 $y2
     set li [rule li.5]
-    return [rect locali [format %.3f [expr {$x - $li}]] $y [format %.3f [expr {$x2 + $li}]] $y2]
+    return [li [format %.3f [expr {$x - $li}]] $y [format %.3f [expr {$x2 + $li}]] $y2 "gate contact at $x"]
 }
 
-proc ::whisk::paint::li {x1 y1 x2 y2} {
+# li1 that either joins a rail's li1 or keeps li.3 from it
+proc ::whisk::paint::li {x1 y1 x2 y2 {what li1}} {
+    set space [rule li.3]
+    set bottom [rail_edge n]
+    set top [rail_edge p]
+    if {$y1 > $bottom + 1e-9 && $y1 - $bottom < $space - 1e-9} {
+        error "$what: li1 at y $y1 is [format %.3f [expr {$y1 - $bottom}]] um from the VGND rail li1, under $space um (li.3)"
+    }
+    if {$y2 < $top - 1e-9 && $top - $y2 < $space - 1e-9} {
+        error "$what: li1 at y $y2 is [format %.3f [expr {$top - $y2}]] um from the VPWR rail li1, under $space um (li.3)"
+    }
     return [rect locali $x1 $y1 $x2 $y2]
 }
 

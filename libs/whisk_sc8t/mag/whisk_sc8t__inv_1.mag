@@ -11,49 +11,65 @@ rect -38 261 314 582
 << pwell >>
 rect 0 -17 276 193
 << scnmos >>
-rect 109 47 139 157
+rect 109 47 139 177
 << scpmoshvt >>
-rect 109 323 139 497
+rect 109 297 139 497
 << ndiff >>
-rect 56 119 109 157
-rect 56 85 64 119
-rect 98 85 109 119
-rect 56 47 109 85
-rect 139 119 192 157
-rect 139 85 150 119
-rect 184 85 192 119
-rect 139 47 192 85
+rect 56 163 109 177
+rect 56 129 64 163
+rect 98 129 109 163
+rect 56 95 109 129
+rect 56 61 64 95
+rect 98 61 109 95
+rect 56 47 109 61
+rect 139 163 192 177
+rect 139 129 150 163
+rect 184 129 192 163
+rect 139 95 192 129
+rect 139 61 150 95
+rect 184 61 192 95
+rect 139 47 192 61
 << pdiff >>
-rect 56 461 109 497
-rect 56 427 64 461
-rect 98 427 109 461
-rect 56 393 109 427
-rect 56 359 64 393
-rect 98 359 109 393
-rect 56 323 109 359
-rect 139 461 192 497
-rect 139 427 150 461
-rect 184 427 192 461
-rect 139 393 192 427
-rect 139 359 150 393
-rect 184 359 192 393
-rect 139 323 192 359
+rect 56 482 109 497
+rect 56 448 64 482
+rect 98 448 109 482
+rect 56 414 109 448
+rect 56 380 64 414
+rect 98 380 109 414
+rect 56 346 109 380
+rect 56 312 64 346
+rect 98 312 109 346
+rect 56 297 109 312
+rect 139 482 192 497
+rect 139 448 150 482
+rect 184 448 192 482
+rect 139 414 192 448
+rect 139 380 150 414
+rect 184 380 192 414
+rect 139 346 192 380
+rect 139 312 150 346
+rect 184 312 192 346
+rect 139 297 192 312
 << ndiffc >>
-rect 64 85 98 119
-rect 150 85 184 119
+rect 64 129 98 163
+rect 64 61 98 95
+rect 150 129 184 163
+rect 150 61 184 95
 << pdiffc >>
-rect 64 427 98 461
-rect 64 359 98 393
-rect 150 427 184 461
-rect 150 359 184 393
+rect 64 448 98 482
+rect 64 380 98 414
+rect 64 312 98 346
+rect 150 448 184 482
+rect 150 380 184 414
+rect 150 312 184 346
 << poly >>
 rect 109 497 139 523
-rect 109 265 139 323
+rect 109 265 139 297
 rect 25 249 139 265
 rect 25 215 35 249
 rect 69 215 139 249
 rect 25 199 139 215
-rect 109 157 139 199
+rect 109 177 139 199
 rect 109 21 139 47
 << polycont >>
 rect 35 215 69 249
@@ -62,19 +78,29 @@ rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 276 561
-rect 64 461 98 527
-rect 64 393 98 427
-rect 64 343 98 359
-rect 150 461 184 477
-rect 150 393 184 427
-rect 150 249 184 359
+rect 64 482 98 527
+rect 64 414 98 448
+rect 64 346 98 380
+rect 64 296 98 312
+rect 134 448 150 482
+rect 184 448 200 482
+rect 134 414 200 448
+rect 134 380 150 414
+rect 184 380 200 414
+rect 134 346 200 380
+rect 134 312 150 346
+rect 184 312 200 346
 rect 19 215 35 249
 rect 69 215 85 249
-rect 150 215 247 249
-rect 64 119 98 135
-rect 64 17 98 85
-rect 150 119 184 215
-rect 150 69 184 85
+rect 64 163 98 179
+rect 64 95 98 129
+rect 134 163 200 312
+rect 134 129 150 163
+rect 184 129 200 163
+rect 134 95 200 129
+rect 134 61 150 95
+rect 184 61 200 95
+rect 64 17 98 61
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -102,9 +128,7 @@ rect 0 -48 276 -17
 << labels >>
 flabel locali 19 215 85 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 150 69 184 477 0 FreeSans 160 0 0 0 Y
-port 6 nsew signal output
-flabel locali 184 215 247 249 0 FreeSans 160 0 0 0 Y
+flabel locali 134 61 200 482 0 FreeSans 160 0 0 0 Y
 port 6 nsew signal output
 flabel metal1 0 -48 276 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional
