@@ -51,13 +51,31 @@ include block/block.mk
 probe-licon11:
 	tests/probe.sh tests/cases/licon11/contact_at_050.patch drc,abutment,lvs
 
+# STUDIES
+# Our cells against their hd peers, extracted alike, one ngspice session a corner
+DRIVE := build/studies/drive
+DRIVE_CORNERS := $(shell tclsh studies/drive.tcl corners)
+DRIVE_NETLISTS := $(SC8T_CELLS:%=$(DRIVE)/extracted/whisk_sc8t__%.spice)
+
+.PHONY: compare-drive
+compare-drive: $(DRIVE_CORNERS:%=$(DRIVE)/%/figures.txt)
+	tclsh studies/drive.tcl report $(SC8T_CELLS)
+
+# The peers' netlists are written by the same run
+$(DRIVE_NETLISTS) &: $(SC8T_VIEWS) cells/cells.tcl signoff/whisk_sc8t.toml
+	tclsh studies/drive.tcl extract $(SC8T_CELLS)
+
+$(DRIVE)/%/figures.txt: $(DRIVE_NETLISTS) studies/drive.tcl whisk/devices.tcl signoff/static.limits.toml
+	tclsh studies/drive.tcl run $* $(SC8T_CELLS)
+
 # TESTS
 STAGE := tests/stage.sh
 PYTESTS := $(wildcard tests/test_*.py)
 
-# Tests that need no build; those that read the routed block run after it
+# Tests that need no build; those that read the routed block or the drive
+# bench run after it
 unit:
-	tclsh tests/all.tcl -notfile block.test
+	tclsh tests/all.tcl -notfile 'block.test drivehand.test'
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
@@ -75,6 +93,8 @@ test:
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
+	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive
+	$(STAGE) studiestest tclsh tests/all.tcl -file drivehand.test
 	@$(MAKE) -s pending
 
 clean:

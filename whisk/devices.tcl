@@ -5,6 +5,7 @@ namespace eval ::whisk::devices {
     variable prefix sky130_fd_pr__
     variable scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
     variable state
+    variable jobs
 
     # ngspice lines that follow an error and say nothing about it
     variable noise {^error on line|interrupted|empty netlist|no simulations|^fatal error: detected|^doanalyses}
@@ -303,59 +304,48 @@ proc ::whisk::devices::program {} {
     return ""
 }
 
-proc ::whisk::devices::launch {corner indices} {
-    variable state
-    set serial [incr state(runs)]
-    set folder [file join $state(folder) $corner-$serial]
-    file delete -force $folder
-    file mkdir $folder
-
-    # The kit's spinit sets ng_nomodcheck, which would hide the negative
-    # Pclm of pfet_01v8_hvt at ss, so the model check is forced on here.
+# The kit's spinit sets ng_nomodcheck, which would hide the negative Pclm of
+# pfet_01v8_hvt at ss, so every run folder forces the model check back on.
+proc ::whisk::devices::spiceinit {folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nunset ng_nomodcheck\nset num_threads=1"
     close $channel
+}
 
-    set devices {}
-    foreach index $indices {
-        lappend devices $index [lindex $state(keys) $index]
-    }
-    deck [file join $folder deck.sp] $corner $devices
-
-    set run [dict create corner $corner indices $indices folder $folder \
-        output "" channel "" timer "" reason ""]
+# Starts ngspice on a deck in its run folder and calls the command with the
+# output and the reason the run failed, empty when ngspice exited cleanly.
+proc ::whisk::devices::spawn {program folder deck timeout command} {
+    variable jobs
+    set job [incr jobs(serial)]
     set previous [pwd]
     cd $folder
     set failed [catch {
-        open |[list $state(program) -b deck.sp < /dev/null 2>@1] r
+        open |[list $program -b $deck < /dev/null 2>@1] r
     } channel]
     cd $previous
-    incr state(running)
     if {$failed} {
-        dict set run reason "cannot start ngspice: $channel"
-        set state(run,$serial) $run
-        after 0 [list ::whisk::devices::finish $serial]
+        after 0 [list {*}$command "" "cannot start ngspice: $channel"]
         return
     }
 
     fconfigure $channel -blocking 0
-    dict set run channel $channel
-    dict set run timer [after [expr {int($state(timeout) * 1000)}] \
-        [list ::whisk::devices::expire $serial]]
-    set state(run,$serial) $run
-    fileevent $channel readable [list ::whisk::devices::receive $serial]
+    set jobs($job) [dict create channel $channel output "" command $command \
+        timeout $timeout \
+        timer [after [expr {int($timeout * 1000)}] [list ::whisk::devices::expire $job]]]
+    fileevent $channel readable [list ::whisk::devices::receive $job]
 }
 
-proc ::whisk::devices::receive {serial} {
-    variable state
-    set channel [dict get $state(run,$serial) channel]
-    dict append state(run,$serial) output [read $channel]
+proc ::whisk::devices::receive {job} {
+    variable jobs
+    set channel [dict get $jobs($job) channel]
+    dict append jobs($job) output [read $channel]
     if {![eof $channel]} {
         return
     }
 
     fileevent $channel readable {}
     fconfigure $channel -blocking 1
+    set reason ""
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
@@ -363,25 +353,53 @@ proc ::whisk::devices::receive {serial} {
             CHILDKILLED {set reason "ngspice was killed by [lindex $code 2]"}
             default {set reason "ngspice failed: $message"}
         }
-        dict set state(run,$serial) reason $reason
     }
-    finish $serial
+    done $job $reason
 }
 
 # Kills a run that outlives the timeout. The channel is closed without
 # waiting, so a stray child that holds the pipe cannot stall the check.
-proc ::whisk::devices::expire {serial} {
-    variable state
-    set channel [dict get $state(run,$serial) channel]
+proc ::whisk::devices::expire {job} {
+    variable jobs
+    set channel [dict get $jobs($job) channel]
     fileevent $channel readable {}
-    catch {dict append state(run,$serial) output [read $channel]}
+    catch {dict append jobs($job) output [read $channel]}
     foreach process [pid $channel] {
         catch {exec kill -KILL $process}
     }
     catch {close $channel}
-    dict set state(run,$serial) timer ""
-    dict set state(run,$serial) reason "ngspice timed out after $state(timeout) s"
-    finish $serial
+    dict set jobs($job) timer ""
+    done $job "ngspice timed out after [dict get $jobs($job) timeout] s"
+}
+
+proc ::whisk::devices::done {job reason} {
+    variable jobs
+    set record $jobs($job)
+    unset jobs($job)
+    if {[dict get $record timer] ne ""} {
+        after cancel [dict get $record timer]
+    }
+    {*}[dict get $record command] [dict get $record output] $reason
+}
+
+proc ::whisk::devices::launch {corner indices} {
+    variable state
+    set serial [incr state(runs)]
+    set folder [file join $state(folder) $corner-$serial]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+
+    set devices {}
+    foreach index $indices {
+        lappend devices $index [lindex $state(keys) $index]
+    }
+    deck [file join $folder deck.sp] $corner $devices
+
+    set state(run,$serial) [dict create corner $corner indices $indices folder $folder]
+    incr state(running)
+    spawn $state(program) $folder deck.sp $state(timeout) \
+        [list ::whisk::devices::finish $serial]
 }
 
 proc ::whisk::devices::errors {output} {
@@ -396,18 +414,14 @@ proc ::whisk::devices::errors {output} {
     return $found
 }
 
-proc ::whisk::devices::finish {serial} {
+proc ::whisk::devices::finish {serial output failure} {
     variable state
     variable noise
     set run $state(run,$serial)
     unset state(run,$serial)
     incr state(running) -1
-    if {[dict get $run timer] ne ""} {
-        after cancel [dict get $run timer]
-    }
     set corner [dict get $run corner]
     set indices [dict get $run indices]
-    set output [dict get $run output]
     set folder [dict get $run folder]
     set log [open [file join $folder output.log] w]
     puts -nonewline $log $output
@@ -438,7 +452,7 @@ proc ::whisk::devices::finish {serial} {
             }
         }
     }
-    set reason [dict get $run reason]
+    set reason $failure
     if {[llength $messages]} {
         set text [join [lsort -unique $messages] "; "]
         set reason [expr {$reason eq "" ? $text : "$reason: $text"}]

@@ -1,0 +1,7 @@
+kind = "cells"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8 V
+temp = 25
