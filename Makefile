@@ -22,7 +22,7 @@ PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/bui
 	cells/cells.tcl templates/sc8t.tcl
 
 .PHONY: all sc8t views test unit signoff pending clean probe-licon11
-all: sc8t block
+all: sc8t block compare-drive
 
 sc8t: $(SC8T_VIEWS)
 

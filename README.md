@@ -10,13 +10,16 @@ serve leakage studies as well as blocks.
 The libraries are characterised by our own ngspice runs and judged by the
 `signoff` command. Today whisk_sc8t holds inv_1 and nand2_1 with their
 layout, schematic and LEF views and a small routed block; what the plan holds
-beyond that is listed in `signoff/pending`.
+beyond that is listed in `signoff/pending`. Both cells draw the device widths
+of their hd peers, and `reports/drive_hd.rst` compares their delay, slew,
+energy and leakage with those peers, each extracted and simulated on one
+bench.
 
 ## Set-up
 
 ```
-make          # builds every library's views and the routed block
-make test     # unit tests, the build, every signoff run, then the pending list
+make          # builds every library's views, the routed block and the drive report
+make test     # unit tests, the build, every signoff run, the studies, then the pending list
 ```
 
 `.ci/run` installs the Debian and PyPI packages that these use and then runs
@@ -46,10 +49,16 @@ never edited here.
 | `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
 | `block/` | the routed test block |
+| `studies/` | the drive comparison with the hd peers (`make compare-drive`) |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `reports/` | short committed reports |
 | `tests/` | tcltest and pytest suites, `cases/` and `fixtures/` |
 
-`make views` copies the built views into `libs/` for a commit. The `rebuilt`
+`make views` copies the built views into `libs/` for a commit.
+
+`make compare-drive` writes `reports/drive_hd.rst`. Every ratio of ours over
+the peer's above 1.10 must stand in `signoff/pending` under its `drive:` key,
+and a `drive:` row whose ratio is back within 1.10 must go, or the target
+fails. The `rebuilt`
 check of signoff holds the committed views equal to a fresh build.
