@@ -111,44 +111,44 @@ test drive-deck-aoi21 {B1 of aoi21_1 has a bench for each vector, side and load}
 set names {ours_inv_1_r_10ff_tphl ours_inv_1_r_10ff_tplh ours_inv_1_r_10ff_energy ours_inv_1_0_leakage}
 
 test drive-read-good {every expected name is read from meas and print lines} -body {
-    ::whisk::drive::parse [case good.log] $names
+    ::whisk::drive::parse [case good.out] $names
 } -result {ours_inv_1_r_10ff_tphl 5.594907e-11 ours_inv_1_r_10ff_tplh 1.096274e-10\
     ours_inv_1_r_10ff_energy 3.887874e-14 ours_inv_1_0_leakage 1.15615e-13}
 
 test drive-read-missing {a missing measurement fails, naming it} -body {
-    ::whisk::drive::parse [case missing.log] $names
+    ::whisk::drive::parse [case missing.out] $names
 } -returnCodes error -result {no result for ours_inv_1_r_10ff_tplh}
 
 test drive-read-garbled {a garbled result line fails, quoting it} -body {
-    ::whisk::drive::parse [case garbled.log] $names
+    ::whisk::drive::parse [case garbled.out] $names
 } -returnCodes error -result {garbled result line\
     "ours_inv_1_r_10ff_tplh=  1.09#274e-10 targ=  2.242962e-09 trig=  2.133335e-09"}
 
 test drive-read-nan {a value that is not a number fails} -body {
-    ::whisk::drive::parse [case nan.log] $names
+    ::whisk::drive::parse [case nan.out] $names
 } -returnCodes error -result {garbled result line "ours_inv_1_0_leakage = nan"}
 
 test drive-read-twice {a name printed twice fails} -body {
-    ::whisk::drive::parse [case twice.log] $names
+    ::whisk::drive::parse [case twice.out] $names
 } -returnCodes error -result {ours_inv_1_0_leakage printed twice}
 
 test drive-read-error {an ngspice error line fails the run} -body {
-    ::whisk::drive::parse [case error.log] $names
+    ::whisk::drive::parse [case error.out] $names
 } -returnCodes error -match glob -result {ngspice: Error: measure  ours_inv_1_r_10ff_tplh  trig(TRIG) : out of interval
 ngspice: meas tran ours_inv_1_r_10ff_tplh * failed!
 no result for ours_inv_1_r_10ff_tplh}
 
 test drive-read-follow {an error line of the kind that follows another still fails} -body {
-    ::whisk::drive::parse "Error on line 3 :\n[case good.log]" $names
+    ::whisk::drive::parse "Error on line 3 :\n[case good.out]" $names
 } -returnCodes error -result {ngspice: Error on line 3 :}
 
 test drive-read-reason {a failed run fails even with every result printed} -body {
-    ::whisk::drive::parse [case good.log] $names "ngspice exited with status 1"
+    ::whisk::drive::parse [case good.out] $names "ngspice exited with status 1"
 } -returnCodes error -result {ngspice exited with status 1}
 
 # RUNS WITH A STAND-IN NGSPICE
 
-# The stand-in prints the case log named by STUB_LOG and exits with
+# The stand-in prints the case output named by STUB_LOG and exits with
 # STUB_STATUS, or hangs when STUB_STATUS is hang.
 proc stub {} {
     set folder [file join $::scratch bin]
@@ -180,14 +180,14 @@ proc stubbed {log status body} {
 }
 
 test drive-run-status {a run that exits non-zero fails} -body {
-    stubbed good.log 3 {
+    stubbed good.out 3 {
         lassign [::whisk::drive::simulate [file join $scratch status] "* deck"] output reason
     }
     ::whisk::drive::parse $output $names $reason
 } -returnCodes error -result {ngspice exited with status 3}
 
 test drive-run-hang {a run that outlives the timeout fails} -body {
-    stubbed good.log hang {
+    stubbed good.out hang {
         lassign [::whisk::drive::simulate [file join $scratch hang] "* deck" 1] output reason
     }
     ::whisk::drive::parse $output $names $reason
@@ -195,7 +195,7 @@ test drive-run-hang {a run that outlives the timeout fails} -body {
 no result for *}
 
 test drive-run-clean {a clean run is read, and its output kept in its folder} -body {
-    stubbed good.log 0 {
+    stubbed good.out 0 {
         lassign [::whisk::drive::simulate [file join $scratch clean] "* deck"] output reason
     }
     list [dict size [::whisk::drive::parse $output $names $reason]] \
