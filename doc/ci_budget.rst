@@ -34,22 +34,25 @@ Measured
 ``tests/stage.sh`` prints every stage of ``make test`` with its wall time and
 core-minutes, and ``.ci/run`` adds the install stage and the total.
 
-The figures below are from ``.ci/run`` on a clean clone of commit dbbb225,
-once on all 8 cores and once under ``taskset -c 0,1``. The machine carried
-other work during both runs.
+The figures below are from ``.ci/run`` on a clean clone of commit 76a7775,
+once on all 8 cores and once under ``taskset -c 0,1``.
 
 ============  ===========  ============  ===========  ============
 stage         8 cores      core-minutes  2 cores      core-minutes
 ============  ===========  ============  ===========  ============
-install       41 s         not counted   35 s         not counted
-unit          29.3 s       0.81          37.9 s       1.07
-cells         1.4 s        0.02          1.6 s        0.03
-block         50.8 s       1.12          53.7 s       1.04
-blocktest     3.2 s        0.05          3.0 s        0.05
-signoff       9.2 s        0.53          20.3 s       0.57
-total         136 s                      152 s
+install       32 s         not counted   37 s         not counted
+unit          34.2 s       1.04          34.2 s       0.98
+cells         1.6 s        0.03          1.4 s        0.02
+block         48.1 s       0.89          48.0 s       0.86
+blocktest     3.5 s        0.06          3.9 s        0.06
+signoff       11.7 s       0.64          18.5 s       0.55
+studies       26.4 s       0.82          23.4 s       0.72
+studiestest   16.9 s       0.28          15.6 s       0.26
+total         174 s                      182 s
 ============  ===========  ============  ===========  ============
 
 The block takes the same time on 2 cores as on 8, because most of it is the
 flow's own make overhead between steps, not placement or routing. The unit
-stage is mostly the ngspice runs of the device-bin test.
+stage is mostly the ngspice runs of the device-bin test. The studies stage is
+the drive comparison (two ngspice sessions, one a corner, run together), and
+the studiestest stage is its hand check, two more ngspice runs.
