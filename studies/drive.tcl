@@ -152,6 +152,16 @@ proc ::whisk::drive::words {vector} {
 
 # CORNERS
 
+proc ::whisk::drive::contents {path {hint ""}} {
+    if {![file isfile $path]} {
+        error "$path: no such file[expr {$hint eq "" ? "" : " ($hint)"}]"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Reads the [[corner]] tables of signoff/static.limits.toml. Only quoted
 # strings and numbers are taken as values there.
 proc ::whisk::drive::corners {{path ""}} {
@@ -159,12 +169,7 @@ proc ::whisk::drive::corners {{path ""}} {
     if {$path eq ""} {
         set path $limits
     }
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [contents $path]
 
     set corners {}
     set inside 0
@@ -556,12 +561,7 @@ proc ::whisk::drive::parse {output names {reason ""}} {
 proc ::whisk::drive::recall {corner names} {
     variable folder
     set path [file join $folder $corner figures.txt]
-    if {![file isfile $path]} {
-        error "$path: no such file (run make compare-drive)"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [contents $path "run make compare-drive"]
     if {[catch {parse $text $names} values]} {
         error "$path: $values"
     }
@@ -728,12 +728,7 @@ proc ::whisk::drive::rows {{path ""}} {
     if {$path eq ""} {
         set path $pending
     }
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [contents $path]
     set rows {}
     foreach line [split $text \n] {
         set line [string trim $line]
