@@ -648,16 +648,16 @@ proc ::whisk::drive::compare {names values} {
     set gated {}
     set worst {}
     set corners [dict keys $values]
+    set peers {}
+    foreach bench [dict get $plan benches] {
+        if {[dict get $bench side] eq "peer"} {
+            dict set peers [dict get $bench cell] [dict get $bench code] \
+                [dict get $bench load] [dict get $bench name]
+        }
+    }
 
     foreach corner $corners {
         set measured [dict get $values $corner]
-        set peers {}
-        foreach bench [dict get $plan benches] {
-            if {[dict get $bench side] eq "peer"} {
-                dict set peers [dict get $bench cell] [dict get $bench code] \
-                    [dict get $bench load] [dict get $bench name]
-            }
-        }
         foreach bench [dict get $plan benches] {
             if {[dict get $bench side] ne "ours"} {
                 continue
