@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] whisk devices.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] whisk table.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] whisk spice.tcl]
 
 namespace eval ::whisk::drive {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable folder [file join $root build studies drive]
     variable report [file join $root reports drive_hd.rst]
     variable pending [file join $root signoff pending]
-    variable limits [file join $root signoff static.limits.toml]
     variable configuration signoff/whisk_sc8t.toml
     variable library whisk_sc8t
 
@@ -18,7 +18,6 @@ namespace eval ::whisk::drive {
     variable start 100e-12          ;# rising input edge
     variable half 2e-9              ;# rising to falling input edge
     variable settled 1e-3           ;# of VDD, left at the end of each half cycle
-    variable timeout 600            ;# s, a corner
     variable limit 1.10
 
     # A quarter of this largest time step moved no ratio of inv_1 or nand2_1
@@ -31,33 +30,14 @@ namespace eval ::whisk::drive {
         tpHL {ps 1e12} tpLH {ps 1e12} tfall {ps 1e12} trise {ps 1e12}
         energy {fJ 1e15} internal {fJ 1e15} leakage {pA 1e12}
     }
+
+    namespace import ::whisk::table::* ::whisk::spice::*
 }
 
 # CELL TABLE
 
-# The table is read in a child interpreter, so its globals and procs stay
-# out of the caller's.
-proc ::whisk::drive::table {} {
-    variable root
-    variable table
-    if {![info exists table]} {
-        set child [interp create]
-        try {
-            $child eval [list source [file join $root cells cells.tcl]]
-            set table [$child eval {set cells}]
-        } finally {
-            interp delete $child
-        }
-    }
-    return $table
-}
-
 proc ::whisk::drive::cell {name} {
-    set table [table]
-    if {![dict exists $table $name]} {
-        error "$name is not in the cell table"
-    }
-    set cell [dict get $table $name]
+    set cell [entry $name]
     if {[dict get $cell class] ne "static"} {
         error "$name is a [dict get $cell class] cell, and the bench drives static cells only"
     }
@@ -72,152 +52,6 @@ proc ::whisk::drive::peer {name} {
     return [dict get [cell $name] peer]
 }
 
-proc ::whisk::drive::expression {function output} {
-    foreach part [split $function ,] {
-        if {[regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $part -> pin expression] && $pin eq $output} {
-            return $expression
-        }
-    }
-    error "function \"$function\" gives no $output"
-}
-
-# Value of a function expression with every pin at 0 or 1. Only pins,
-# 0, 1, !, &, |, ^ and brackets are let through to expr.
-proc ::whisk::drive::evaluate {expression values} {
-    set text ""
-    foreach token [regexp -all -inline {[A-Za-z_]\w*|\S} $expression] {
-        if {[regexp {^[A-Za-z_]} $token]} {
-            if {![dict exists $values $token]} {
-                error "\"$expression\" names $token, which has no value"
-            }
-            append text [dict get $values $token]
-        } elseif {$token in {0 1 ! & | ^ ( )}} {
-            append text $token
-        } else {
-            error "\"$expression\" holds \"$token\""
-        }
-    }
-    set value [expr $text]
-    if {$value ni {0 1}} {
-        error "\"$expression\" gives $value"
-    }
-    return $value
-}
-
-# Every 0 and 1 assignment of the pins in counting order, each a list of
-# pin and value pairs
-proc ::whisk::drive::assignments {pins} {
-    set result {}
-    for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
-        set vector {}
-        set bit [llength $pins]
-        foreach pin $pins {
-            lappend vector $pin [expr {($code >> [incr bit -1]) & 1}]
-        }
-        lappend result $vector
-    }
-    return $result
-}
-
-# Every assignment of the other inputs under which the pin moves the output
-proc ::whisk::drive::vectors {function inputs output pin} {
-    set expression [expression $function $output]
-    set found {}
-    foreach vector [assignments [lsearch -all -inline -not -exact $inputs $pin]] {
-        set low [evaluate $expression [dict merge $vector [list $pin 0]]]
-        set high [evaluate $expression [dict merge $vector [list $pin 1]]]
-        if {$low != $high} {
-            lappend found $vector
-        }
-    }
-    return $found
-}
-
-# Vector as it stands in figure names, the driven pin as r: r1 for A of
-# nand2_1 with B high.
-proc ::whisk::drive::code {inputs pin vector} {
-    set text ""
-    foreach input $inputs {
-        append text [expr {$input eq $pin ? "r" : [dict get $vector $input]}]
-    }
-    return $text
-}
-
-proc ::whisk::drive::words {vector} {
-    if {![llength $vector]} {
-        return "none"
-    }
-    return [join [lmap {pin value} $vector {string cat $pin = $value}] " "]
-}
-
-# CORNERS
-
-proc ::whisk::drive::contents {path {hint ""}} {
-    if {![file isfile $path]} {
-        error "$path: no such file[expr {$hint eq "" ? "" : " ($hint)"}]"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Reads the [[corner]] tables of signoff/static.limits.toml. Only quoted
-# strings and numbers are taken as values there.
-proc ::whisk::drive::corners {{path ""}} {
-    variable limits
-    if {$path eq ""} {
-        set path $limits
-    }
-    set text [contents $path]
-
-    set corners {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        regsub {^\s*#.*$} $line {} line
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            set inside [regexp {^\[\[\s*corner\s*\]\]$} $line]
-            if {$inside} {
-                lappend corners {}
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]
-                || ([regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value]
-                    && [string is double -strict $value])} {
-            set corner [lindex $corners end]
-            dict set corner $key $value
-            lset corners end $corner
-        } else {
-            error "$path:$number: cannot read \"$line\""
-        }
-    }
-
-    set result {}
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "$path: a corner has no $key"
-            }
-        }
-        dict set result [dict get $corner name] $corner
-    }
-    if {![dict size $result]} {
-        error "$path: no corner"
-    }
-    return $result
-}
-
-# NETLISTS
 
 proc ::whisk::drive::netlist {subckt} {
     variable folder
@@ -225,14 +59,7 @@ proc ::whisk::drive::netlist {subckt} {
 }
 
 proc ::whisk::drive::ports {subckt} {
-    set path [netlist $subckt]
-    foreach line [::whisk::devices::lines $path] {
-        set words [lindex $line 1]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $subckt} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "$path holds no .subckt $subckt"
+    return [::whisk::spice::ports [netlist $subckt] $subckt]
 }
 
 proc ::whisk::drive::extract {names} {
@@ -335,20 +162,7 @@ proc ::whisk::drive::checks {plan} {
 
 # Nodes of an instance in the port order of its netlist
 proc ::whisk::drive::connect {subckt inputs output wiring} {
-    set ports [ports $subckt]
-    foreach pin [concat $inputs $output VGND VNB VPB VPWR] {
-        if {$pin ni $ports} {
-            error "$subckt has no port $pin"
-        }
-    }
-    set nodes {}
-    foreach port $ports {
-        if {![dict exists $wiring $port]} {
-            error "$subckt has port $port, which the bench does not know"
-        }
-        lappend nodes [dict get $wiring $port]
-    }
-    return $nodes
+    return [::whisk::spice::nodes $subckt [ports $subckt] [concat $inputs $output VGND VNB VPB VPWR] $wiring]
 }
 
 proc ::whisk::drive::tie {vector} {
@@ -467,96 +281,6 @@ proc ::whisk::drive::deck {corner plan} {
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
-
-# RUNS
-
-# Runs a deck in its own folder and returns its output and the reason it
-# failed, empty for a clean exit.
-proc ::whisk::drive::simulate {folder text {seconds ""}} {
-    variable timeout
-    variable result
-    if {$seconds eq ""} {
-        set seconds $timeout
-    }
-    set program [::whisk::devices::program]
-    if {$program eq ""} {
-        error "ngspice is not on PATH"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    ::whisk::devices::spiceinit $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $text
-    close $channel
-
-    unset -nocomplain result
-    ::whisk::devices::spawn $program $folder deck.sp $seconds \
-        [list apply {{output reason} {set ::whisk::drive::result [list $output $reason]}}]
-    vwait ::whisk::drive::result
-    set channel [open [file join $folder output.log] w]
-    puts -nonewline $channel [lindex $result 0]
-    close $channel
-    return $result
-}
-
-# READER
-
-# Picks the expected names out of a run's output. A failed run, an ngspice
-# error line, a result line that does not parse and a missing name each
-# fail the read, and every such fault is listed.
-proc ::whisk::drive::parse {output names {reason ""}} {
-    set faults {}
-    if {$reason ne ""} {
-        lappend faults $reason
-    }
-    set lines [split $output \n]
-    set errors [lmap number [::whisk::devices::errors $output] {string trim [lindex $lines $number]}]
-    set messages [lsearch -all -inline -not -regexp $errors (?i)$::whisk::devices::noise]
-    if {![llength $messages]} {
-        set messages [lrange $errors 0 0]
-    }
-    foreach line $messages {
-        lappend faults "ngspice: $line"
-    }
-
-    set wanted {}
-    foreach name $names {
-        dict set wanted $name 1
-    }
-    set values {}
-    set seen {}
-    foreach line $lines {
-        if {![regexp {^\s*([^\s=]+)} $line -> name] || ![dict exists $wanted $name]} {
-            continue
-        }
-        if {[dict exists $seen $name]} {
-            lappend faults "$name printed twice"
-            continue
-        }
-        dict set seen $name 1
-        if {![regexp {^\s*[^\s=]+\s*=\s*(\S+)(\s.*)?$} $line -> text]
-                || [catch {::whisk::devices::number $text} value]} {
-            lappend faults "garbled result line \"[string trim $line]\""
-            continue
-        }
-        dict set values $name $value
-    }
-
-    set missing {}
-    foreach name $names {
-        if {![dict exists $seen $name]} {
-            lappend missing $name
-        }
-    }
-    if {[llength $missing]} {
-        lappend faults "no result for [join $missing {, }]"
-    }
-    if {[llength $faults]} {
-        error [join $faults \n]
-    }
-    return $values
-}
-
 # Figures of a corner, read back from the file its run wrote
 proc ::whisk::drive::recall {corner names} {
     variable folder
