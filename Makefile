@@ -21,8 +21,8 @@ SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
 PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/build.tcl \
 	cells/cells.tcl templates/sc8t.tcl
 
-.PHONY: all sc8t views test unit signoff pending clean probe-licon11
-all: sc8t block compare-drive
+.PHONY: all sc8t char views test unit signoff pending clean probe-licon11
+all: sc8t char block compare-drive
 
 sc8t: $(SC8T_VIEWS)
 
@@ -38,9 +38,42 @@ $(SC8T)/cdl/whisk_sc8t__%.cdl: cells/$$*/$$*.cdl
 	@mkdir -p $(@D)
 	cp $< $@
 
+# CHARACTERISATION
+# Our tables are measured on the netlist that signoff extract writes, the
+# one that signoff's models checks simulate again.
+EXTRACTED := build/extracted
+CHAR_CORNERS := $(shell tclsh char/char.tcl corners)
+label = $(shell tclsh char/char.tcl label $(1))
+CHAR_SOURCES := char/char.tcl whisk/table.tcl whisk/spice.tcl whisk/devices.tcl \
+	cells/cells.tcl signoff/static.limits.toml
+SC8T_LIBS := $(foreach corner,$(CHAR_CORNERS),$(SC8T)/lib/whisk_sc8t__$(call label,$(corner)).lib)
+SC8T_VERILOG := $(SC8T_CELLS:%=$(SC8T)/verilog/static/whisk_sc8t__%.v)
+
+char: $(SC8T_LIBS) $(SC8T_VERILOG)
+
+$(EXTRACTED)/whisk_sc8t__%.spice: $(SC8T)/mag/whisk_sc8t__%.mag $(SC8T)/cdl/whisk_sc8t__%.cdl
+	@mkdir -p $(@D)
+	signoff extract signoff/whisk_sc8t.toml whisk_sc8t__$* --to $(EXTRACTED) \
+		--out build/extract/whisk_sc8t__$* > /dev/null
+
+# One target for each cell and corner, so make -j spreads them over the cores
+define char_corner
+$(SC8T)/char/$(1)/%/tables.tcl: $(EXTRACTED)/whisk_sc8t__%.spice $(CHAR_SOURCES)
+	tclsh char/char.tcl run whisk_sc8t $$* $(1)
+
+$(SC8T)/lib/whisk_sc8t__$(call label,$(1)).lib: $(SC8T_CELLS:%=$(SC8T)/char/$(1)/%/tables.tcl) \
+		$(SC8T_CELLS:%=$(SC8T)/mag/whisk_sc8t__%.mag) char/liberty.tcl
+	tclsh char/liberty.tcl whisk_sc8t $(1) $(SC8T_CELLS)
+endef
+$(foreach corner,$(CHAR_CORNERS),$(eval $(call char_corner,$(corner))))
+
+# Timing views of the static domain carry the delays of its typical corner
+$(SC8T_VERILOG) &: $(SC8T)/lib/whisk_sc8t__$(call label,tt).lib char/verilog.tcl
+	tclsh char/verilog.tcl whisk_sc8t static $< $(SC8T_CELLS)
+
 # Copies built views into libs/ for a commit
-views: sc8t
-	for view in mag cdl lef; do \
+views: sc8t char
+	for view in mag cdl lef lib verilog/static; do \
 		mkdir -p libs/whisk_sc8t/$$view; \
 		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
 	done
@@ -72,15 +105,15 @@ $(DRIVE)/%/figures.txt: $(DRIVE_NETLISTS) studies/drive.tcl whisk/devices.tcl si
 STAGE := tests/stage.sh
 PYTESTS := $(wildcard tests/test_*.py)
 
-# Tests that need no build; those that read the routed block or the drive
-# bench run after it
+# Tests that need no build; those that read the characterised cells, the
+# routed block or the drive bench run after them
 unit:
-	tclsh tests/all.tcl -notfile 'block.test drivehand.test'
+	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test'
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
 
-signoff: sc8t block
+signoff: sc8t char block
 	signoff run signoff/whisk_sc8t.toml
 
 pending:
@@ -90,6 +123,8 @@ pending:
 test:
 	$(STAGE) unit $(MAKE) -s unit
 	$(STAGE) cells $(MAKE) -s sc8t
+	$(STAGE) char $(MAKE) -s -j$(NPROC) char
+	$(STAGE) chartest tclsh tests/all.tcl -file charhand.test
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml

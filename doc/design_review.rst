@@ -44,22 +44,30 @@ Findings of the first review
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
      - gmin 1e-15 in every deck and in ``[spice] options``.
-     - ``signoff/whisk_sc8t.toml`` sets ``gmin=1e-15``; the device-bin decks
-       set it too. The leakage cross-check against the kit's Liberty is not
-       covered yet (issue 3).
+     - ``signoff/whisk_sc8t.toml`` sets ``gmin=1e-15``, and so do the
+       device-bin decks and every characterisation deck (``tests/char.test``,
+       char-deck-once). ``tests/charhand.test`` holds inv_1 with A low at tt
+       to the kit's Liberty (charhand-kit: 0.116 pA against 0.109 pA) and
+       reruns its leakage at gmin 1e-16 (charhand-gmin: 0.2081 pW becomes
+       0.2052 pW, a move of 1.4%, against the 5% bound).
    * - D5
      - The CI budget does not close on 2 cores.
      - blocks a release on 2 cores
      - One whole signoff run per configuration, stage times and core-minutes
        printed by CI, and a share of the budget for each stage.
-     - ``tests/stage.sh`` prints each stage of ``make test`` and ``.ci/run``;
+     - ``tests/stage.sh`` prints each stage of ``make test`` and ``.ci/run``,
+       the characterisation (char) and its cross-check (chartest) among them.
        ``doc/ci_budget.rst`` holds the shares and the measured figures. The
        2-core projection of the whole plan is open in ``signoff/pending``.
    * - D6
      - inv_1 in two supply domains would have one Verilog view.
      - blocks release 1
      - Timing views are written per domain.
-     - not covered yet (Verilog writer, issue 3)
+     - ``char/verilog.tcl`` writes each domain's models into its own folder
+       from that domain's typical Liberty, and refuses a cell that is not in
+       the domain (``tests/char.test``, char-verilog-domain and
+       char-verilog-path). ``tests/test_liberty.py`` holds every static path
+       delay to its tt Liberty entry. The domino models are not written yet.
    * - D7
      - The dense template leaves no li1 room to cross a power column.
      - wrong result

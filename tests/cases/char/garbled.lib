@@ -1,0 +1,4 @@
+library ("nokit_tt") {
+    time_unit : "1ns"
+    voltage_unit : "1V";
+}

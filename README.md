@@ -9,16 +9,17 @@ serve leakage studies as well as blocks.
 
 The libraries are characterised by our own ngspice runs and judged by the
 `signoff` command. Today whisk_sc8t holds inv_1 and nand2_1 with their
-layout, schematic and LEF views and a small routed block; what the plan holds
-beyond that is listed in `signoff/pending`. Both cells draw the device widths
-of their hd peers, and `reports/drive_hd.rst` compares their delay, slew,
-energy and leakage with those peers, each extracted and simulated on one
-bench.
+layout, schematic, LEF, Liberty and Verilog views and a small routed block,
+and `signoff run signoff/whisk_sc8t.toml` passes on them. What the plan
+holds beyond that is listed in `signoff/pending`. Both cells draw the device
+widths of their hd peers, and `reports/drive_hd.rst` compares their delay,
+slew, energy and leakage with those peers, each extracted and simulated on
+one bench.
 
 ## Set-up
 
 ```
-make          # builds every library's views, the routed block and the drive report
+make          # builds every library's views, characterises them, routes the block, writes the drive report
 make test     # unit tests, the build, every signoff run, the studies, then the pending list
 ```
 
@@ -44,9 +45,10 @@ never edited here.
 | folder | contents |
 |---|---|
 | `templates/` | row templates, `sc8t.tcl` (source) |
-| `whisk/` | paint helpers, template reader and the Magic build driver |
+| `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers |
 | `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL |
-| `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`) |
+| `char/` | the characteriser and the Liberty and Verilog writers |
+| `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
 | `block/` | the routed test block |
 | `studies/` | the drive comparison with the hd peers (`make compare-drive`) |
@@ -56,6 +58,19 @@ never edited here.
 | `tests/` | tcltest and pytest suites, `cases/` and `fixtures/` |
 
 `make views` copies the built views into `libs/` for a commit.
+
+`make char` characterises every cell at every corner of
+`signoff/static.limits.toml` (tt 1.80 V 25 C and ss 1.60 V 100 C). Each
+(cell, corner) is its own target, which extracts the cell with `signoff
+extract` and runs two ngspice sessions in
+`build/whisk_sc8t/char/CORNER/CELL/`: one finds the largest load, the load
+into which the cell's slowest edge reaches 1.5 ns, and one runs every table
+point and leakage state. The Liberty writer then writes one library a corner
+(`build/whisk_sc8t/lib/whisk_sc8t__tt_025C_1v80.lib` and
+`..._ss_100C_1v60.lib`), and the Verilog writer takes its path delays from
+the tt library into `verilog/static/`. Tables are 5 input slews (10 ps to
+1.5 ns) by 5 loads (0.5 fF to the largest load), with the kit's units and
+thresholds.
 
 `make compare-drive` writes `reports/drive_hd.rst`. Every ratio of ours over
 the peer's above 1.10 must stand in `signoff/pending` under its `drive:` key,
