@@ -51,6 +51,10 @@ SC8T_VERILOG := $(SC8T_CELLS:%=$(SC8T)/verilog/static/whisk_sc8t__%.v)
 
 char: $(SC8T_LIBS) $(SC8T_VERILOG)
 
+# Make would delete the netlists after the run, but the leakage cross-check
+# simulates them again
+.SECONDARY: $(SC8T_CELLS:%=$(EXTRACTED)/whisk_sc8t__%.spice)
+
 $(EXTRACTED)/whisk_sc8t__%.spice: $(SC8T)/mag/whisk_sc8t__%.mag $(SC8T)/cdl/whisk_sc8t__%.cdl
 	@mkdir -p $(@D)
 	signoff extract signoff/whisk_sc8t.toml whisk_sc8t__$* --to $(EXTRACTED) \
