@@ -47,9 +47,10 @@ Findings of the first review
      - ``signoff/whisk_sc8t.toml`` sets ``gmin=1e-15``, and so do the
        device-bin decks and every characterisation deck (``tests/char.test``,
        char-deck-once). ``tests/charhand.test`` holds inv_1 with A low at tt
-       to the kit's Liberty (charhand-kit: 0.116 pA against 0.109 pA) and
-       reruns its leakage at gmin 1e-16 (charhand-gmin: 0.2081 pW becomes
-       0.2052 pW, a move of 1.4%, against the 5% bound).
+       to the kit's Liberty (charhand-kit) and reruns its leakage at gmin
+       1e-16 (charhand-gmin). At fa373a9 these gave 0.116 pA against the
+       kit's 0.109 pA, and 0.2081 pW at 1e-15 against 0.2052 pW at 1e-16, a
+       move of 1.4% against the 5% bound.
    * - D5
      - The CI budget does not close on 2 cores.
      - blocks a release on 2 cores
