@@ -160,13 +160,9 @@ proc ::whisk::char::half {slew load largest} {
     return [format %.6g [expr {$slew / 0.6 + 8 * $edge + 300e-12}]]
 }
 
-# Largest time step: a hundredth of the faster of the input ramp and the
-# expected output edge, and never under 1 ps
-proc ::whisk::char::step {slew load largest} {
-    variable ceiling
-    set edge [expr {max($slew / 0.6, $ceiling * $load / $largest)}]
-    set fast [expr {min($slew / 0.6, $edge)}]
-    return [format %.4g [expr {max(1e-12, $fast / 100)}]]
+# Largest time step: a hundredth of the input ramp, and never under 1 ps
+proc ::whisk::char::step {slew} {
+    return [format %.4g [expr {max(1e-12, $slew / 0.6 / 100)}]]
 }
 
 # DECK
@@ -409,7 +405,7 @@ proc ::whisk::char::reach {library name corner} {
     set benches [benches $cell]
     set points {}
     foreach load $probes {
-        lappend points [list $ceiling $load [half $ceiling $load $load] [step $ceiling $load $load]]
+        lappend points [list $ceiling $load [half $ceiling $load $load] [step $ceiling]]
     }
     set text [deck $corner $subckt $path $cell $benches {} $points \
         [list $fastest $ceiling $lightest $heaviest]]
@@ -469,7 +465,7 @@ proc ::whisk::char::run {library name cornername} {
     set points {}
     foreach slew [dict get $grid slews] {
         foreach load [dict get $grid loads] {
-            lappend points [list $slew $load [half $slew $load $largest] [step $slew $load $largest]]
+            lappend points [list $slew $load [half $slew $load $largest] [step $slew]]
         }
     }
     set text [deck $corner $subckt $path $cell $benches $states $points [dict get $grid limits]]
