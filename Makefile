@@ -12,7 +12,7 @@ PYTHON ?= python3
 NPROC := $(shell nproc)
 
 # CELLS
-SC8T_CELLS := inv_1 nand2_1
+SC8T_CELLS := inv_1 nand2_1 aoi21_1
 SC8T := build/whisk_sc8t
 SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
 	$(SC8T)/mag/whisk_sc8t__$(cell).mag \

@@ -405,7 +405,7 @@ proc ::whisk::char::reach {library name corner} {
     set benches [benches $cell]
     set points {}
     foreach load $probes {
-        lappend points [list $ceiling $load [half $ceiling $load $load] [step $ceiling]]
+        lappend points [list $ceiling $load [half $ceiling $load [expr {$load / 4.0}]] [step $ceiling]]
     }
     set text [deck $corner $subckt $path $cell $benches {} $points \
         [list $fastest $ceiling $lightest $heaviest]]
@@ -442,6 +442,9 @@ proc ::whisk::char::greatest {values benches index figure} {
         set value [dict get $values [dict get $bench name]_p${index}_$figure]
         if {$result eq "" || $value > $result} {
             set result $value
+    # A probe can lie far past the largest load, where the slowest edge of a
+    # weak cell (aoi21_1 at ss) is several ceilings long, so its half cycle
+    # is sized for an edge of four ceilings
         }
     }
     return $result

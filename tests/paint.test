@@ -180,6 +180,26 @@ namespace eval ::tests::paint {
         ::whisk::paint::contacts 0.32 [::whisk::paint::diffusion n 0.28 0.96 0.65] -join
     } -returnCodes error -result {contact at 0.32: unknown option -join}
 
+    test paint-4.9 {a rail column bounded below the band's top keeps the contacts that fit} -setup fresh -body {
+        contact_column n 0.65 -rail -below 0.545
+    } -match lengths -result {1 0.32 0 0.49 0.545}
+
+    test paint-4.10 {a rail column bounded one step short of one contact fails} -setup fresh -body {
+        contact_column n 0.65 -rail -below 0.54
+    } -returnCodes error -result {ndiffc column at 0.32: no contact fits with its li1 below 0.54}
+
+    test paint-4.11 {a column bounded above starts at the bound} -setup fresh -body {
+        contact_column p 1.00 -enclose x -above 1.835
+    } -match lengths -result {2 0.24 1.835 0.57 2.345}
+
+    test paint-4.12 {a column bounded above one step past its last contact fails} -setup fresh -body {
+        contact_column p 1.00 -rail -above 2.35
+    } -returnCodes error -result {pdiffc column at 0.32: no contact fits with its li1 above 2.35}
+
+    test paint-4.13 {a bound that is not a number fails} -setup fresh -body {
+        contact_column p 1.00 -above 1.8x
+    } -returnCodes error -result {contact at 0.32: li1 bound 1.8x is not a number}
+
     # DEVICES THAT FILL THE BAND
 
     test paint-5.1 {a pMOS as wide as the band keeps three side-enclosed drain contacts, li.3 clear of VPWR} -setup fresh -body {
@@ -258,6 +278,14 @@ namespace eval ::tests::paint {
     test paint-7.3 {a gate contact enclosed by npc.4 passes} -setup fresh -body {
         ::whisk::paint::gate_contact 0.175 1.075 {0.53 0.105 0.68 2.615}
     } -match lengths -result {0.095 1.075 0.425 1.245}
+
+    test paint-7.4 {an end-enclosed gate contact keeps its li1 one contact wide} -setup fresh -body {
+        ::whisk::paint::gate_contact 0.81 1.075 {0.83 0.105 0.98 2.615} y
+    } -match lengths -result {0.81 0.995 0.98 1.325}
+
+    test paint-7.5 {an unknown gate contact enclosure fails} -setup fresh -body {
+        ::whisk::paint::gate_contact 0.81 1.075 {0.83 0.105 0.98 2.615} z
+    } -returnCodes error -result {gate contact at 0.81: enclosure direction z is not x or y}
 
     # PINS
 

@@ -303,15 +303,26 @@ proc ::whisk::paint::rail_edge {kind} {
 # where they can be. Its li1 encloses the column by li.5 at the ends (y) or
 # at the sides (x). A column given -rail has its li1 carried on to the rail
 # of its band. Any other column keeps its li1 li.3 from that rail's li1, so
-# it may hold fewer contacts or sit off the centre of the run.
+# it may hold fewer contacts or sit off the centre of the run. -above and
+# -below bound the column's li1 in y, where a trunk or a gate pad must
+# pass its end.
 proc ::whisk::paint::contacts {x diff args} {
     set enclose y
     set to_rail 0
+    set above {}
+    set below {}
     for {set index 0} {$index < [llength $args]} {incr index} {
         switch -- [lindex $args $index] {
             -enclose { set enclose [lindex $args [incr index]] }
             -rail { set to_rail 1 }
+            -above { set above [lindex $args [incr index]] }
+            -below { set below [lindex $args [incr index]] }
             default { error "contact at $x: unknown option [lindex $args $index]" }
+        }
+    }
+    foreach bound [list $above $below] {
+        if {$bound ne "" && ![string is double -strict $bound]} {
+            error "contact at $x: li1 bound $bound is not a number"
         }
     }
     if {$enclose ni {x y}} {
@@ -344,11 +355,26 @@ proc ::whisk::paint::contacts {x diff args} {
             set high [expr {min($high, $rail - $keep)}]
         }
     }
+    if {$above ne ""} {
+        set low [expr {max($low, $above + $li_end)}]
+    }
+    if {$below ne ""} {
+        set high [expr {min($high, $below - $li_end)}]
+    }
     if {$dy2 - $dy1 - 2 * $end < $size - 1e-9} {
         error "$what: no room in a run of width [format %.3f [expr {$dy2 - $dy1}]]"
     }
     set count [expr {int(floor(($high - $low + $space) / ($size + $space) + 1e-6))}]
     if {$count < 1} {
+        set bounds {}
+        foreach side {above below} {
+            if {[set $side] ne ""} {
+                lappend bounds "$side [set $side]"
+            }
+        }
+        if {[llength $bounds]} {
+            error "$what: no contact fits with its li1 [join $bounds { and }]"
+        }
         error "$what: no contact fits with its li1 [rule li.3] um (li.3) from the rail li1 at $rail"
     }
     set span [expr {$count * $size + ($count - 1) * $space}]
@@ -381,8 +407,13 @@ proc ::whisk::paint::contacts {x diff args} {
 }
 
 # A poly contact with its poly and li1 pads; the poly pad reaches the gate
-# column at gate_x (the column's left or right edge, whichever is farther)
-proc ::whisk::paint::gate_contact {x y gate} {
+# column at gate_x (the column's left or right edge, whichever is farther).
+# The li1 pad encloses the contact at the sides (x) by default, or at the
+# ends (y), which keeps it one contact wide so that a strap can pass.
+proc ::whisk::paint::gate_contact {x y gate {enclose x}} {
+    if {$enclose ni {x y}} {
+        error "gate contact at $x: enclosure direction $enclose is not x or y"
+    }
     set size [rule licon.1]
     set x2 [format %.3f [expr {$x + $size}]]
     set y2 [format %.3f [expr {$y + $size}]]
@@ -399,6 +430,9 @@ proc ::whisk::paint::gate_contact {x y gate} {
     rect poly $px1 [format %.3f [expr {$y - $poly_end}]] $px2 [format %.3f [expr {$y2 + $poly_end}]]
     rect polycont $x $y $x2 $y2
     set li [rule li.5]
+    if {$enclose eq "y"} {
+        return [li $x [format %.3f [expr {$y - $li}]] $x2 [format %.3f [expr {$y2 + $li}]] "gate contact at $x"]
+    }
     return [li [format %.3f [expr {$x - $li}]] $y [format %.3f [expr {$x2 + $li}]] $y2 "gate contact at $x"]
 }
 
