@@ -43,7 +43,7 @@ proc ::whisk::liberty::when {vector} {
     return [join [lmap {pin value} $vector {expr {$value ? $pin : "!$pin"}}] &]
 }
 
-proc ::whisk::liberty::table {indent name template slews loads rows scale} {
+proc ::whisk::liberty::lookup {indent name template slews loads rows scale} {
     variable time
     variable capacitance
     set pad [string repeat " " $indent]
@@ -133,9 +133,9 @@ proc ::whisk::liberty::cell {library name tables} {
         foreach arc $arcs {
             set own [dict get $arc tables]
             lappend lines "            internal_power () \{"
-            lappend lines {*}[table 16 fall_power power_5x5 $slews $loads [dict get $own fall_power] $energy]
+            lappend lines {*}[lookup 16 fall_power power_5x5 $slews $loads [dict get $own fall_power] $energy]
             lappend lines "                related_pin : \"[dict get $arc pin]\";"
-            lappend lines {*}[table 16 rise_power power_5x5 $slews $loads [dict get $own rise_power] $energy]
+            lappend lines {*}[lookup 16 rise_power power_5x5 $slews $loads [dict get $own rise_power] $energy]
             lappend lines "            \}"
             foreach key {rise_transition fall_transition} {
                 foreach row [dict get $own $key] {
@@ -154,10 +154,10 @@ proc ::whisk::liberty::cell {library name tables} {
             set own [dict get $arc tables]
             lappend lines "            timing () \{"
             foreach key {cell_fall cell_rise fall_transition} {
-                lappend lines {*}[table 16 $key delay_5x5 $slews $loads [dict get $own $key] $time]
+                lappend lines {*}[lookup 16 $key delay_5x5 $slews $loads [dict get $own $key] $time]
             }
             lappend lines "                related_pin : \"[dict get $arc pin]\";"
-            lappend lines {*}[table 16 rise_transition delay_5x5 $slews $loads [dict get $own rise_transition] $time]
+            lappend lines {*}[lookup 16 rise_transition delay_5x5 $slews $loads [dict get $own rise_transition] $time]
             lappend lines "                timing_sense : \"[dict get $arc sense]\";" \
                 "                timing_type : \"combinational\";" "            \}"
         }

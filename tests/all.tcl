@@ -11,6 +11,8 @@ proc ::tcltest::cleanupTestsHook {} {
         set ::totals($key) $numTests($key)
     }
 }
-runAllTests
+# A test file that fails to load runs none of its tests, so it fails the run
+# as a failed test does
+set failed [runAllTests]
 puts "tcltest: $totals(Passed) passed, $totals(Failed) failed, $totals(Skipped) skipped"
-exit [expr {$totals(Failed) > 0 || $totals(Passed) == 0}]
+exit [expr {$failed || $totals(Failed) > 0 || $totals(Passed) == 0}]
