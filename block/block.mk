@@ -24,9 +24,10 @@ PLATFORM_SC8T := build/platform/sc8t
 SC8T_MAGS := $(SC8T_CELLS:%=$(SC8T)/mag/whisk_sc8t__%.mag)
 PLATFORM_SC8T_FILES := \
 	$(addprefix $(PLATFORM_SC8T)/,config.mk make_tracks.tcl pdn.tcl tapcell.tcl setRC.tcl) \
+	$(addprefix $(PLATFORM_SC8T)/,synth.tcl abc.script) \
 	$(addprefix $(PLATFORM_SC8T)/,template.tcl sky130A.lyt sky130A.map) \
 	$(addprefix $(PLATFORM_SC8T)/lef/,sky130_fd_sc_hd__nom.tlef whisk_sc8t.lef sky130_fd_sc_hd__tapfill.lef) \
-	$(PLATFORM_SC8T)/lib/whisk_sc8t__flow.lib \
+	$(PLATFORM_SC8T)/lib/whisk_sc8t__$(call label,tt).lib \
 	$(PLATFORM_SC8T)/gds/sky130_fd_sc_hd__tapfill.gds \
 	$(SC8T_CELLS:%=$(PLATFORM_SC8T)/gds/whisk_sc8t__%.gds)
 
@@ -62,18 +63,22 @@ $(PLATFORM_SC8T)/gds/sky130_fd_sc_hd__tapfill.gds: $(KIT_HD)/gds/sky130_fd_sc_hd
 	@mkdir -p $(@D)
 	klayout -zz -rd source=$< -rd output=$@ -rd cells="$(KIT_TAPFILL)" -r platform/kitcells.py
 
-$(PLATFORM_SC8T)/lib/whisk_sc8t__flow.lib: $(PLATFORM_SC8T)/lef/whisk_sc8t.lef platform/flowlib.tcl cells/cells.tcl
-	tclsh platform/flowlib.tcl whisk_sc8t $< $@
+$(PLATFORM_SC8T)/lib/%.lib: $(SC8T)/lib/%.lib
+	@mkdir -p $(@D)
+	cp $< $@
 
 # SC8T BLOCK
 # Every run starts from an empty folder, so the seed alone fixes the result.
 # The resizer stops with "no buffers found" on a library without a buffer
-# cell, so placement passes over its resize step, and CTS is passed over as
-# the block has no clock. Each is done by copying its input database forward
-# and running the other steps through ORFS's do- targets.
+# cell, so placement passes over its resize step. CTS is passed over as the
+# block has no clock net (its clock is virtual) and the library no clock
+# buffer. Each is done by copying its input database forward and running the
+# other steps through ORFS's do- targets.
 SC8T_BLOCK := build/block/sc8t
-SC8T_ROUTED := $(SC8T_BLOCK)/results/sc8t/adder4/base
-SC8T_BLOCK_SOURCES := $(addprefix block/sc8t/,config.mk adder4.v constraint.sdc)
+SC8T_ROUTED := $(SC8T_BLOCK)/results/sc8t/addcmp8/base
+SC8T_REPORTS := $(SC8T_BLOCK)/reports/sc8t/addcmp8/base
+SC8T_BLOCK_SOURCES := block/rtl/addcmp8.v block/rowcells.tcl whisk/table.tcl cells/cells.tcl \
+	$(addprefix block/sc8t/,config.mk constraint.sdc)
 orfs_sc8t = $(ORFS) DESIGN_CONFIG=block/sc8t/config.mk $(1) >> $(SC8T_BLOCK)/flow.log 2>&1 \
 	|| { tail -n 30 $(SC8T_BLOCK)/flow.log; exit 1; }
 
@@ -84,6 +89,7 @@ $(SC8T_ROUTED)/6_final.gds: $(SC8T_BLOCK_SOURCES) $(PLATFORM_SC8T_FILES) block/m
 	rm -rf $(SC8T_BLOCK)
 	@mkdir -p $(SC8T_BLOCK)
 	@date +%s > $(SC8T_BLOCK)/start
+	tclsh block/rowcells.tcl whisk_sc8t $(SC8T_BLOCK)/rowcells.v $(SC8T_CELLS)
 	$(call orfs_sc8t,synth do-floorplan do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp)
 	cp $(SC8T_ROUTED)/3_3_place_gp.odb $(SC8T_ROUTED)/3_4_place_resized.odb
 	$(call orfs_sc8t,do-3_5_place_dp do-3_place do-3_place.sdc)
@@ -91,5 +97,6 @@ $(SC8T_ROUTED)/6_final.gds: $(SC8T_BLOCK_SOURCES) $(PLATFORM_SC8T_FILES) block/m
 	cp $(SC8T_ROUTED)/3_place.sdc $(SC8T_ROUTED)/4_cts.sdc
 	$(call orfs_sc8t,do-route do-finish do-gds)
 	@echo "block sc8t: routed in $$(( $$(date +%s) - $$(cat $(SC8T_BLOCK)/start) )) s on $(NPROC) cores"
-	ODB=$(SC8T_ROUTED)/6_final.odb LIBRARY=whisk_sc8t \
+	@slack=$$(grep -m1 '^worst slack max' $(SC8T_REPORTS)/6_finish.rpt) && echo "block sc8t: $$slack ns"
+	ODB=$(SC8T_ROUTED)/6_final.odb LIBRARY=whisk_sc8t CELLS="$(SC8T_CELLS)" \
 		openroad -no_init -no_splash -exit block/masters.tcl

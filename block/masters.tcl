@@ -10,13 +10,19 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {ODB LIBRARY} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
+foreach name {ODB LIBRARY CELLS} {
+    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         fail "$name is not set"
     }
 }
 set path $::env(ODB)
 set library $::env(LIBRARY)
+set cells [regexp -all -inline {\S+} $::env(CELLS)]
+foreach cell $cells {
+    if {![regexp {^[A-Za-z]\w*$} $cell] || [string match ${library}__* $cell]} {
+        fail "CELLS holds \"$cell\", which is not the short name of a cell"
+    }
+}
 if {![file isfile $path]} {
     fail "$path does not exist"
 }
@@ -37,12 +43,9 @@ if {![dict size $counts]} {
     fail "[$block getName] has no instance"
 }
 
-set own 0
 set foreign {}
 dict for {master count} [lsort -stride 2 $counts] {
-    if {[string match ${library}__* $master]} {
-        incr own $count
-    } elseif {$master ni $kit_allowed} {
+    if {![string match ${library}__* $master] && $master ni $kit_allowed} {
         lappend foreign "$master ($count)"
     }
     puts [format "masters: %6d %s" $count $master]
@@ -50,7 +53,15 @@ dict for {master count} [lsort -stride 2 $counts] {
 if {[llength $foreign]} {
     fail "[$block getName] uses masters that are not of $library: [join $foreign {, }]"
 }
-if {!$own} {
-    fail "[$block getName] has no cell of $library"
+
+# EVERY ROW CELL
+set missing {}
+foreach cell $cells {
+    if {![dict exists $counts ${library}__$cell]} {
+        lappend missing $cell
+    }
 }
-puts "masters: PASS [$block getName] uses only $library cells and the kit's tap and fill cells"
+if {[llength $missing]} {
+    fail "[$block getName] lacks row cells of $library: [join $missing {, }]"
+}
+puts "masters: PASS [$block getName] uses every row cell of $library ([join $cells {, }]) and no master but those and the kit's tap and fill cells"
