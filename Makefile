@@ -21,8 +21,8 @@ SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
 PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/build.tcl \
 	cells/cells.tcl templates/sc8t.tcl
 
-.PHONY: all sc8t char views test unit signoff pending clean probe-licon11
-all: sc8t char block compare-drive
+.PHONY: all sc8t char datasheet pictures views test unit signoff pending clean probe-licon11
+all: sc8t char datasheet pictures block compare-drive compare
 
 sc8t: $(SC8T_VIEWS)
 
@@ -75,9 +75,30 @@ $(foreach corner,$(CHAR_CORNERS),$(eval $(call char_corner,$(corner))))
 $(SC8T_VERILOG) &: $(SC8T)/lib/whisk_sc8t__$(call label,tt).lib char/verilog.tcl
 	tclsh char/verilog.tcl whisk_sc8t static $< $(SC8T_CELLS)
 
+# DATASHEETS AND PICTURES
+# Datasheets are timing views, so they are written once a supply domain
+SC8T_DATASHEETS := $(SC8T_CELLS:%=$(SC8T)/doc/static/whisk_sc8t__%.rst)
+SC8T_PICTURES := $(SC8T_CELLS:%=$(SC8T)/pictures/whisk_sc8t__%.png)
+KIT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+datasheet: $(SC8T_DATASHEETS)
+
+$(SC8T_DATASHEETS) &: $(SC8T_LIBS) $(SC8T_CELLS:%=$(SC8T)/mag/whisk_sc8t__%.mag) \
+		char/datasheet.tcl char/verilog.tcl char/liberty.tcl char/char.tcl \
+		cells/cells.tcl templates/sc8t.tcl
+	tclsh char/datasheet.tcl whisk_sc8t static $(SC8T_CELLS)
+
+pictures: $(SC8T_PICTURES)
+
+# The GDS is written with the .mag
+$(SC8T)/pictures/whisk_sc8t__%.png: $(SC8T)/mag/whisk_sc8t__%.mag char/picture.py $(KIT_LYP)
+	@mkdir -p $(@D)
+	klayout -zz -rd gds=$(SC8T)/gds/whisk_sc8t__$*.gds -rd cell=whisk_sc8t__$* \
+		-rd layers=$(KIT_LYP) -rd output=$@ -r char/picture.py
+
 # Copies built views into libs/ for a commit
-views: sc8t char
-	for view in mag cdl lef lib verilog/static; do \
+views: sc8t char datasheet
+	for view in mag cdl lef lib verilog/static doc/static; do \
 		mkdir -p libs/whisk_sc8t/$$view; \
 		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
 	done
@@ -117,7 +138,7 @@ ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
 
-signoff: sc8t char block
+signoff: sc8t char datasheet block
 	signoff run signoff/whisk_sc8t.toml
 
 pending:
@@ -127,7 +148,7 @@ pending:
 test:
 	$(STAGE) unit $(MAKE) -s unit
 	$(STAGE) cells $(MAKE) -s sc8t
-	$(STAGE) char $(MAKE) -s -j$(NPROC) char
+	$(STAGE) char $(MAKE) -s -j$(NPROC) char datasheet
 	$(STAGE) chartest tclsh tests/all.tcl -file charhand.test
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
