@@ -126,14 +126,44 @@ $(DRIVE_NETLISTS) &: $(SC8T_VIEWS) cells/cells.tcl signoff/whisk_sc8t.toml
 $(DRIVE)/%/figures.txt: $(DRIVE_NETLISTS) studies/drive.tcl whisk/devices.tcl signoff/static.limits.toml
 	tclsh studies/drive.tcl run $* $(SC8T_CELLS)
 
+# Our Liberty beside each hd peer, run by our characteriser on the grid of
+# its cell, and beside the kit's Liberty. A pair is CELL:PEER.
+KIT := sky130_fd_sc_hd
+COMPARE_PAIRS := $(shell tclsh studies/compare.tcl peers $(SC8T_CELLS))
+pair_cell = $(word 1,$(subst :, ,$(1)))
+pair_peer = $(word 2,$(subst :, ,$(1)))
+COMPARE_PEERS := $(foreach pair,$(COMPARE_PAIRS),$(call pair_peer,$(pair)))
+COMPARE_TABLES := $(foreach corner,$(CHAR_CORNERS),\
+	$(COMPARE_PEERS:%=build/$(KIT)/char/$(corner)/%/tables.tcl))
+
+.PHONY: compare
+compare: $(COMPARE_TABLES) $(SC8T_LIBS)
+	tclsh studies/compare.tcl report $(SC8T_CELLS)
+
+.SECONDARY: $(COMPARE_PEERS:%=$(EXTRACTED)/$(KIT)__%.spice)
+
+$(EXTRACTED)/$(KIT)__%.spice: signoff/whisk_sc8t.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/whisk_sc8t.toml $(KIT)__$* --to $(EXTRACTED) \
+		--out build/extract/$(KIT)__$* > /dev/null
+
+# One target for each peer and corner, as for our cells
+define peer_corner
+build/$(KIT)/char/$(1)/$(3)/tables.tcl: $(EXTRACTED)/$(KIT)__$(3).spice \
+		$(SC8T)/char/$(1)/$(2)/tables.tcl $(CHAR_SOURCES)
+	tclsh char/char.tcl run $(KIT) $(3) $(1)
+endef
+$(foreach corner,$(CHAR_CORNERS),$(foreach pair,$(COMPARE_PAIRS),\
+	$(eval $(call peer_corner,$(corner),$(call pair_cell,$(pair)),$(call pair_peer,$(pair))))))
+
 # TESTS
 STAGE := tests/stage.sh
 PYTESTS := $(wildcard tests/test_*.py)
 
 # Tests that need no build; those that read the characterised cells, the
-# routed block or the drive bench run after them
+# routed block or the studies run after them
 unit:
-	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test'
+	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test comparehand.test'
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
@@ -153,8 +183,8 @@ test:
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
-	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive
-	$(STAGE) studiestest tclsh tests/all.tcl -file drivehand.test
+	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare
+	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test'
 	@$(MAKE) -s pending
 
 clean:

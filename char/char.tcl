@@ -24,6 +24,11 @@ namespace eval ::whisk::char {
     # whose delays the Verilog model carries.
     variable sample {1 1}
 
+    # A cell of the kit's library is run as the peer of a static cell of the
+    # table, on the grid of that cell in the home library
+    variable kit sky130_fd_sc_hd
+    variable home whisk_sc8t
+
     namespace import ::whisk::table::*
 }
 
@@ -38,6 +43,29 @@ proc ::whisk::char::cell {name} {
         error "$name has no input or no output, so it has no arc"
     }
     return $cell
+}
+
+# The static cell of the table whose peer a kit cell is. The peer is run
+# with that cell's arcs, so its pins must have the same names.
+proc ::whisk::char::counterpart {library name} {
+    set peer ${library}__$name
+    set found {}
+    set static {}
+    dict for {own entry} [table] {
+        if {[dict get $entry peer] eq $peer} {
+            lappend found $own
+            if {[dict get $entry class] eq "static"} {
+                lappend static $own
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "$peer is the peer of no cell in the cell table"
+    }
+    if {[llength $static] != 1} {
+        error "$peer is the peer of [llength $static] static cells ([join $found {, }] in all), not one"
+    }
+    return [lindex $static 0]
 }
 
 proc ::whisk::char::netlist {library name} {
@@ -138,6 +166,17 @@ proc ::whisk::char::grid {largest} {
         slews [geometric $fastest $ceiling $points] \
         loads [geometric $lightest $largest $points] \
         limits [list $fastest $ceiling $lightest $largest]]
+}
+
+# The grid of a table file, for a peer that is run on it
+proc ::whisk::char::borrow {tables} {
+    set slews [dict get $tables slews]
+    set loads [dict get $tables loads]
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "[dict get $tables cell] at [dict get $tables corner] has no grid"
+    }
+    return [dict create slews $slews loads $loads \
+        limits [list [lindex $slews 0] [lindex $slews end] [lindex $loads 0] [lindex $loads end]]]
 }
 
 # Refuses a point that lies outside the grid's limits
@@ -403,6 +442,9 @@ proc ::whisk::char::reach {library name corner} {
     set subckt ${library}__$name
     set path [netlist $library $name]
     set benches [benches $cell]
+    # A probe can lie far past the largest load, where the slowest edge of a
+    # weak cell (aoi21_1 at ss) is several ceilings long, so its half cycle
+    # is sized for an edge of four ceilings
     set points {}
     foreach load $probes {
         lappend points [list $ceiling $load [half $ceiling $load [expr {$load / 4.0}]] [step $ceiling]]
@@ -442,9 +484,6 @@ proc ::whisk::char::greatest {values benches index figure} {
         set value [dict get $values [dict get $bench name]_p${index}_$figure]
         if {$result eq "" || $value > $result} {
             set result $value
-    # A probe can lie far past the largest load, where the slowest edge of a
-    # weak cell (aoi21_1 at ss) is several ceilings long, so its half cycle
-    # is sized for an edge of four ceilings
         }
     }
     return $result
@@ -452,19 +491,29 @@ proc ::whisk::char::greatest {values benches index figure} {
 
 # Characterises one cell at one corner and returns its tables. Each table
 # entry of an arc is the greatest over its side vectors, so the table holds
-# the slowest side state.
+# the slowest side state. A kit cell takes the arcs and the grid of the
+# cell whose peer it is.
 proc ::whisk::char::run {library name cornername} {
     variable sample
+    variable kit
+    variable home
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
-    set cell [cell $name]
     set subckt ${library}__$name
     set path [netlist $library $name]
+    if {$library eq $kit} {
+        set own [counterpart $library $name]
+        set cell [cell $own]
+        set grid [borrow [load $home $own $cornername]]
+        set largest [lindex [dict get $grid loads] end]
+    } else {
+        set cell [cell $name]
+        set largest [reach $library $name $corner]
+        set grid [grid $largest]
+    }
     set benches [benches $cell]
     set states [states $cell]
 
-    set largest [reach $library $name $corner]
-    set grid [grid $largest]
     set points {}
     foreach slew [dict get $grid slews] {
         foreach load [dict get $grid loads] {

@@ -262,7 +262,74 @@ proc ::whisk::liberty::write {library cornername names} {
 # group's arguments), attributes (simple ones, name to value), complex
 # (complex attributes, name to a list of argument lists) and groups.
 proc ::whisk::liberty::read {path} {
+    return [parse [contents $path] $path]
+}
+
+# The library group of a Liberty file with only the named cells in it: the
+# text before the first cell, then each cell's group, cut out by counting
+# braces outside strings and comments. A kit file of megabytes reads in a
+# fraction of a second this way.
+proc ::whisk::liberty::excerpt {path names} {
     set text [contents $path]
+    if {![regexp -indices -line {^\s*cell\s*\(} $text first]} {
+        error "$path: no cell"
+    }
+    set pieces [list [string range $text 0 [lindex $first 0]-1]]
+    foreach name $names {
+        if {![regexp {^\w+$} $name]} {
+            error "\"$name\" is not a cell name"
+        }
+        set pattern "\\mcell\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{"
+        set found [regexp -all -indices -inline $pattern $text]
+        if {[llength $found] != 1} {
+            error "$path: [llength $found] cells named $name, not one"
+        }
+        lassign [lindex $found 0] start open
+        lappend pieces [string range $text $start [closing $path $text $open $name]]
+    }
+    lappend pieces "\}"
+    return [parse [join $pieces \n] $path]
+}
+
+# Position of the brace that closes the one at open
+proc ::whisk::liberty::closing {path text open name} {
+    set depth 0
+    set position $open
+    while {[regexp -indices -start $position {[{}"]|/\*} $text match]} {
+        set at [lindex $match 0]
+        switch -- [string index $text $at] {
+            "\{" {
+                incr depth
+                set next [expr {$at + 1}]
+            }
+            "\}" {
+                if {[incr depth -1] == 0} {
+                    return $at
+                }
+                set next [expr {$at + 1}]
+            }
+            "\"" {
+                set next [string first "\"" $text $at+1]
+                if {$next < 0} {
+                    break
+                }
+                incr next
+            }
+            default {
+                set next [string first "*/" $text $at+2]
+                if {$next < 0} {
+                    break
+                }
+                incr next 2
+            }
+        }
+        set position $next
+    }
+    error "$path: cell $name is not closed"
+}
+
+# Groups of a Liberty text; the source names it in messages
+proc ::whisk::liberty::parse {text path} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {\\\n} $text { } text
     set tokens [regexp -all -inline {"[^"]*"|[-+A-Za-z0-9_.!&|^\[\]%]+|[(){}:;,]} $text]

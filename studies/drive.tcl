@@ -490,9 +490,14 @@ proc ::whisk::drive::gate {gated rows} {
 
 # REPORT
 
-proc ::whisk::drive::commit {} {
+# Commit of the tree that a report is written from; other studies name
+# their own report
+proc ::whisk::drive::commit {{path ""}} {
     variable root
     variable report
+    if {$path eq ""} {
+        set path $report
+    }
     set previous [pwd]
     cd $root
     try {
@@ -500,7 +505,7 @@ proc ::whisk::drive::commit {} {
 
         # The report is left out of the check, so a second run at one commit
         # names it the same way.
-        set relative [string range $report [string length $root/] end]
+        set relative [string range $path [string length $root/] end]
         set changes [exec git status --porcelain -- . ":(exclude)$relative"]
     } on error message {
         error "cannot read the commit: $message"

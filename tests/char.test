@@ -42,6 +42,56 @@ test char-cell-domino {a domino cell is refused until the domino bench exists} -
     ::whisk::char::cell dinv_1
 } -returnCodes error -match glob -result {dinv_1 is a domino cell*}
 
+# KIT CELLS
+
+test char-peer-of {a kit cell is run as the peer of the static cell that names it} -body {
+    lmap name {a21oi_1 inv_1 nand2_1} {::whisk::char::counterpart sky130_fd_sc_hd $name}
+} -result {aoi21_1 inv_1 nand2_1}
+
+test char-peer-unknown {a cell that the kit does not have is refused} -body {
+    ::whisk::char::counterpart sky130_fd_sc_hd nocell_1
+} -returnCodes error -result {sky130_fd_sc_hd__nocell_1 is the peer of no cell in the cell table}
+
+test char-peer-none {a kit cell that is no peer is refused} -body {
+    ::whisk::char::counterpart sky130_fd_sc_hd nor3_1
+} -returnCodes error -result {sky130_fd_sc_hd__nor3_1 is the peer of no cell in the cell table}
+
+test char-peer-domino {a kit cell that only a domino cell names is refused} -body {
+    ::whisk::char::counterpart sky130_fd_sc_hd clkinv_1
+} -returnCodes error -result {sky130_fd_sc_hd__clkinv_1 is the peer of 0 static cells (dclkdrv_1 in all), not one}
+
+test char-peer-two {a kit cell that two static cells name is refused} -body {
+    set saved $::whisk::table::cache
+    dict set ::whisk::table::cache nor2_1 peer sky130_fd_sc_hd__nand2_1
+    try {
+        ::whisk::char::counterpart sky130_fd_sc_hd nand2_1
+    } finally {
+        set ::whisk::table::cache $saved
+    }
+} -returnCodes error -result {sky130_fd_sc_hd__nand2_1 is the peer of 2 static cells (nand2_1, dnand2_1, nor2_1 in all), not one}
+
+test char-peer-run {a kit cell that is no peer fails before any run} -body {
+    ::whisk::char::run sky130_fd_sc_hd nor3_1 tt
+} -returnCodes error -result {sky130_fd_sc_hd__nor3_1 is the peer of no cell in the cell table}
+
+test char-peer-grid {a peer is run on its cell's grid, so it needs that cell's table file} -body {
+    set saved $::whisk::char::root
+    set ::whisk::char::root [file join $scratch empty]
+    try {
+        ::whisk::char::run sky130_fd_sc_hd a21oi_1 tt
+    } finally {
+        set ::whisk::char::root $saved
+    }
+} -returnCodes error -match glob -result {*/build/whisk_sc8t/char/tt/aoi21_1/tables.tcl: no such file (run make char)}
+
+test char-borrow {the borrowed grid keeps the table file's points and limits} -body {
+    ::whisk::char::borrow {cell aoi21_1 corner ss slews {1e-11 3.5e-11 1.5e-9} loads {5e-16 2e-15 1.2e-13}}
+} -result {slews {1e-11 3.5e-11 1.5e-9} loads {5e-16 2e-15 1.2e-13} limits {1e-11 1.5e-9 5e-16 1.2e-13}}
+
+test char-borrow-empty {a table file without a grid is refused} -body {
+    ::whisk::char::borrow {cell aoi21_1 corner ss slews {} loads {}}
+} -returnCodes error -result {aoi21_1 at ss has no grid}
+
 # GRID
 
 test char-geometric {the grid runs exactly from the least to the greatest value} -body {

@@ -1,0 +1,16 @@
+VERSION 5.7 ;
+MACRO sky130_fd_sc_hd__inv_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SITE unithd ;
+END sky130_fd_sc_hd__inv_1
+MACRO sky130_fd_sc_hd__inv_2
+  CLASS CORE ;
+  SITE unithd ;
+END sky130_fd_sc_hd__inv_2
+MACRO sky130_fd_sc_hd__a21oi_1
+  CLASS CORE ;
+  SIZE 1.840 BY 2.720 ;
+END sky130_fd_sc_hd__a21oi_1
+END LIBRARY
