@@ -8,18 +8,19 @@ are pfet_01v8_hvt and pull-downs nfet_01v8 throughout, because the libraries
 serve leakage studies as well as blocks.
 
 The libraries are characterised by our own ngspice runs and judged by the
-`signoff` command. Today whisk_sc8t holds inv_1 and nand2_1 with their
-layout, schematic, LEF, Liberty and Verilog views and a small routed block,
-and `signoff run signoff/whisk_sc8t.toml` passes on them. What the plan
-holds beyond that is listed in `signoff/pending`. Both cells draw the device
-widths of their hd peers, and `reports/drive_hd.rst` compares their delay,
-slew, energy and leakage with those peers, each extracted and simulated on
-one bench.
+`signoff` command. Today whisk_sc8t holds its three static central cells,
+inv_1, nand2_1 and aoi21_1, with their layout, schematic, LEF, Liberty,
+Verilog and datasheet views, and a synthesised block routed from them.
+`signoff run signoff/whisk_sc8t.toml` passes on them. What the plan holds
+beyond that is listed in `signoff/pending`. Every cell draws the device
+widths of its hd peer. `reports/drive_hd.rst` and `reports/compare_hd.rst`
+compare their delay, slew, energy and leakage with those peers, each
+extracted and simulated on our own bench.
 
 ## Set-up
 
 ```
-make          # builds every library's views, characterises them, routes the block, writes the drive report
+make          # builds every library's views, characterises them, routes the block, writes the study reports
 make test     # unit tests, the build, every signoff run, the studies, then the pending list
 ```
 
@@ -47,11 +48,11 @@ never edited here.
 | `templates/` | row templates, `sc8t.tcl` (source) |
 | `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers |
 | `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL |
-| `char/` | the characteriser and the Liberty and Verilog writers |
-| `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`) |
+| `char/` | the characteriser, the Liberty, Verilog and datasheet writers, and the layout picture script |
+| `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`, `doc/static`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
-| `block/` | the routed test block |
-| `studies/` | the drive comparison with the hd peers (`make compare-drive`) |
+| `block/` | the test block's RTL, its flow configuration, the row-cell chain writer and the master check |
+| `studies/` | the drive comparison and the kit comparison with the hd peers (`make compare-drive`, `make compare`) |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `reports/` | short committed reports |
@@ -72,8 +73,32 @@ the tt library into `verilog/static/`. Tables are 5 input slews (10 ps to
 1.5 ns) by 5 loads (0.5 fF to the largest load), with the kit's units and
 thresholds.
 
+`make datasheet` writes a datasheet of each cell from the two Liberty files
+and the LEF into `build/whisk_sc8t/doc/static/`, one reStructuredText file a
+cell with its pins, size, and the delay, transition, energy, input
+capacitance and leakage at both corners. `make pictures` draws each cell's
+GDS with the kit's KLayout layer properties into
+`build/whisk_sc8t/pictures/`. The pictures are not committed.
+
+`make block` routes the static test block, an 8-bit adder and comparator
+(`block/rtl/addcmp8.v`), with OpenROAD-flow-scripts on our platform
+`platform/sc8t/`. Yosys maps the RTL onto the tt Liberty alone. The equal
+flag runs through a chain of one instance of every cell of `SC8T_CELLS`,
+written by `block/rowcells.tcl`, so the block holds every row cell whether
+synthesis picks it or not. `block/masters.tcl` then fails on any master that
+is not ours, other than the kit's tap and fill cells, and on any row cell
+that the block lacks. The flow's timing report, with the worst path against
+a 10 ns virtual clock, is `build/block/sc8t/reports/sc8t/addcmp8/base/6_finish.rpt`.
+
 `make compare-drive` writes `reports/drive_hd.rst`. Every ratio of ours over
 the peer's above 1.10 must stand in `signoff/pending` under its `drive:` key,
 and a `drive:` row whose ratio is back within 1.10 must go, or the target
 fails. The `rebuilt`
 check of signoff holds the committed views equal to a fresh build.
+
+`make compare` writes `reports/compare_hd.rst`, which sets the area, delay,
+transition, energy and leakage of each static cell beside its hd peer at tt
+and ss. The peer is extracted by `signoff extract` and characterised by
+`char/char.tcl` on the grid of our cell, one target a peer and corner in
+`build/sky130_fd_sc_hd/char/CORNER/CELL/`, and the kit's own Liberty stands
+beside it as a second column.
