@@ -19,16 +19,6 @@ proc ::whisk::datasheet::path {library domain name} {
     return [file join $root build $library doc $domain ${library}__$name.rst]
 }
 
-# Path as it stands in the datasheet, from the project's root
-proc ::whisk::datasheet::relative {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # LIBERTY
 
 proc ::whisk::datasheet::number {group key} {
@@ -70,46 +60,6 @@ proc ::whisk::datasheet::corner {library cornername path} {
             [dict get $corner vdd] V [dict get $corner temp] C"
     }
     return [dict create name $cornername vdd $vdd temp $temp path $path group $group]
-}
-
-# A when such as !A&B as a vector in the order of the pins
-proc ::whisk::datasheet::vector {when pins} {
-    set values {}
-    foreach term [split [string map {" " ""} $when] &] {
-        if {![regexp {^(!?)([A-Za-z_]\w*)$} $term -> bar pin] || $pin ni $pins} {
-            error "when \"$when\": cannot read \"$term\""
-        }
-        if {[dict exists $values $pin]} {
-            error "when \"$when\" names $pin twice"
-        }
-        dict set values $pin [expr {$bar eq "" ? 1 : 0}]
-    }
-    set vector {}
-    foreach pin $pins {
-        if {![dict exists $values $pin]} {
-            error "when \"$when\" leaves $pin out"
-        }
-        lappend vector $pin [dict get $values $pin]
-    }
-    return $vector
-}
-
-# Worst and least of a list of {vector value}; the first of equal values wins
-proc ::whisk::datasheet::extremes {states} {
-    if {![llength $states]} {
-        error "no leakage state"
-    }
-    set worst [lindex $states 0]
-    set least $worst
-    foreach state $states {
-        if {[lindex $state 1] > [lindex $worst 1]} {
-            set worst $state
-        }
-        if {[lindex $state 1] < [lindex $least 1]} {
-            set least $state
-        }
-    }
-    return [list $worst $least]
 }
 
 # Every figure of one cell at one corner, in the Liberty's units. The slew
@@ -194,25 +144,20 @@ proc ::whisk::datasheet::figures {library name corner} {
     # LEAKAGE
     set states {}
     foreach group [::whisk::liberty::find $cell leakage_power] {
-        set vector [vector [::whisk::liberty::attribute $group when] [dict get $figures inputs]]
-        foreach state $states {
-            if {[lindex $state 0] eq $vector} {
-                error "${library}__$name: two leakage states [words $vector]"
-            }
+        set vector [::whisk::liberty::vector [::whisk::liberty::attribute $group when] [dict get $figures inputs]]
+        if {[dict exists $states $vector]} {
+            error "${library}__$name: two leakage states [words $vector]"
         }
-        lappend states [list $vector [number $group value]]
+        dict set states $vector [number $group value]
     }
-    if {![llength $states]} {
+    if {![dict size $states]} {
         error "${library}__$name: the Liberty has no leakage state"
     }
     set count [expr {1 << [llength [dict get $figures inputs]]}]
-    if {[llength $states] != $count} {
-        error "${library}__$name: [llength $states] leakage states, not $count"
+    if {[dict size $states] != $count} {
+        error "${library}__$name: [dict size $states] leakage states, not $count"
     }
-    lassign [extremes $states] worst least
-    dict set figures worst $worst
-    dict set figures least $least
-    return $figures
+    return [dict merge $figures [extremes $states]]
 }
 
 # LEF AND TEMPLATE

@@ -43,6 +43,28 @@ proc ::whisk::liberty::when {vector} {
     return [join [lmap {pin value} $vector {expr {$value ? $pin : "!$pin"}}] &]
 }
 
+# A when such as !A&B as a vector in the order of the pins, each pin once
+proc ::whisk::liberty::vector {when pins} {
+    set values {}
+    foreach term [split [string map {" " ""} $when] &] {
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $term -> bar pin] || $pin ni $pins} {
+            error "when \"$when\": cannot read \"$term\""
+        }
+        if {[dict exists $values $pin]} {
+            error "when \"$when\" names $pin twice"
+        }
+        dict set values $pin [expr {$bar eq "" ? 1 : 0}]
+    }
+    set vector {}
+    foreach pin $pins {
+        if {![dict exists $values $pin]} {
+            error "when \"$when\" leaves $pin out"
+        }
+        lappend vector $pin [dict get $values $pin]
+    }
+    return $vector
+}
+
 proc ::whisk::liberty::lookup {indent name template slews loads rows scale} {
     variable time
     variable capacitance

@@ -15,7 +15,7 @@ proc ::whisk::verilog::path {library domain name} {
 }
 
 # Verilog form of a cell-table expression
-proc ::whisk::verilog::expression {text} {
+proc ::whisk::verilog::operators {text} {
     set result ""
     foreach token [regexp -all -inline {[A-Za-z_]\w*|\S} $text] {
         if {[regexp {^[A-Za-z_]} $token] || $token in {& | ^ ( )}} {
@@ -95,7 +95,7 @@ proc ::whisk::verilog::module {library name group source} {
     }
     lappend lines "" "    supply1 VPWR;" "    supply0 VGND;" "    supply1 VPB;" "    supply0 VNB;" ""
     foreach output $outputs {
-        lappend lines "    assign $output = [expression [::whisk::table::expression [dict get $cell function] $output]];"
+        lappend lines "    assign $output = [operators [::whisk::table::expression [dict get $cell function] $output]];"
     }
     lappend lines "" "    specify" {*}$paths "    endspecify" "endmodule" "`endcelldefine" "" \
         "`default_nettype wire"

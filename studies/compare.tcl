@@ -34,11 +34,8 @@ proc ::whisk::compare::kitlef {} {
     return [kit lef $::whisk::char::kit.lef]
 }
 
-proc ::whisk::compare::relative {path} {
-    variable root
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
+proc ::whisk::compare::cited {path} {
+    set path [::whisk::table::relative $path]
     set kit [kit]
     if {[string first $kit/ $path] == 0} {
         return "\$PDK_ROOT/sky130A/libs.ref/$::whisk::char::kit/[string range $path [string length $kit/] end]"
@@ -215,7 +212,7 @@ proc ::whisk::compare::position {index value} {
 }
 
 # The table's own entry at a point of its grid
-proc ::whisk::compare::entry {table slew load} {
+proc ::whisk::compare::exact {table slew load} {
     set row [position [dict get $table index_1] $slew]
     set column [position [dict get $table index_2] $load]
     return [lindex [dict get $table values] $row $column]
@@ -287,27 +284,11 @@ proc ::whisk::compare::point {view} {
 
 # LEAKAGE
 
-# Liberty's when as pin and value pairs in the order of the cell's inputs
-proc ::whisk::compare::vector {when inputs} {
-    set values {}
-    foreach term [split $when &] {
-        set term [string trim $term]
-        if {![regexp {^(!?)(\w+)$} $term -> bang pin] || $pin ni $inputs || [dict exists $values $pin]} {
-            error "cannot read when \"$when\" over the inputs $inputs"
-        }
-        dict set values $pin [expr {$bang eq "" ? 1 : 0}]
-    }
-    if {[dict size $values] != [llength $inputs]} {
-        error "when \"$when\" does not give every input of $inputs"
-    }
-    return [lmap pin $inputs {list $pin [dict get $values $pin]}]
-}
-
 # Leakage by input vector, every vector of the inputs present once
 proc ::whisk::compare::states {leakage inputs source} {
     set states {}
     dict for {when watts} $leakage {
-        set vector [concat {*}[vector $when $inputs]]
+        set vector [::whisk::liberty::vector $when $inputs]
         if {[dict exists $states $vector]} {
             error "$source: two leakage states [words $vector]"
         }
@@ -317,15 +298,6 @@ proc ::whisk::compare::states {leakage inputs source} {
         error "$source: [dict size $states] leakage states, not [expr {1 << [llength $inputs]}]"
     }
     return $states
-}
-
-# The worst and the least state, each as {vector watts}. Equal values go to
-# the first vector in sorted order, so the pick does not depend on the order given.
-proc ::whisk::compare::extremes {states} {
-    set worst [::whisk::drive::worst $states]
-    set least [::whisk::drive::worst [dict map {vector watts} $states {expr {-$watts}}]]
-    return [dict create worst [list $worst [dict get $states $worst]] \
-        least [list $least [dict get $states $least]]]
 }
 
 # COMPARISON
@@ -352,8 +324,8 @@ proc ::whisk::compare::cell {name corner ours peer kit} {
             }
         }
         foreach figure $figures {
-            set mine [entry [dict get $tables $figure] $slew $load]
-            set theirs [entry [dict get $peer arcs $key $figure] $slew $load]
+            set mine [exact [dict get $tables $figure] $slew $load]
+            set theirs [exact [dict get $peer arcs $key $figure] $slew $load]
             set listed [interpolate [dict get $kit arcs $key $figure] $slew $load]
             lappend rows [dict create arc $key figure $figure \
                 ours $mine peer $theirs ratio [ratio $mine $theirs] kit $listed]
@@ -461,13 +433,13 @@ proc ::whisk::compare::write {names gathered} {
         rise_power 1e15 fall_power 1e15}
 
     set ourfiles [lmap corner [dict keys $corners] {
-        relative [::whisk::liberty::path $library [::whisk::char::corner $corner]]
+        cited [::whisk::liberty::path $library [::whisk::char::corner $corner]]
     }]
-    set kitfiles [lmap corner [dict keys $corners] {relative [kitlib $corner]}]
+    set kitfiles [lmap corner [dict keys $corners] {cited [kitlib $corner]}]
     set peerfiles [concat {*}[lmap name $names {
-        lmap corner [dict keys $corners] {relative [::whisk::char::tables $kit [peer $name] $corner]}
+        lmap corner [dict keys $corners] {cited [::whisk::char::tables $kit [peer $name] $corner]}
     }]]
-    set netlists [lmap name $names {relative [::whisk::char::netlist $kit [peer $name]]}]
+    set netlists [lmap name $names {cited [::whisk::char::netlist $kit [peer $name]]}]
 
     set title "$library against $kit"
     set lines [list \
@@ -524,7 +496,7 @@ proc ::whisk::compare::write {names gathered} {
         picking its own vectors. On our bench it is VDD times the current from VPWR, VPB and\
         the inputs held high." \
         "- Area is from our Liberty, from the SIZE of the peer's macro in\
-        [relative [kitlef]], and from the kit's Liberty, in um2." \
+        [cited [kitlef]], and from the kit's Liberty, in um2." \
         ""]
 
     # AREA
@@ -669,11 +641,11 @@ proc ::whisk::compare::pick {ourpath ourcell otherpath othercell how} {
         foreach figure $figures {
             set table [dict get $other arcs $key $figure]
             if {$how eq "point"} {
-                set value [entry $table $slew $load]
+                set value [exact $table $slew $load]
             } else {
                 set value [interpolate $table $slew $load]
             }
-            lappend lines "$key $figure [entry [dict get $tables $figure] $slew $load] $value"
+            lappend lines "$key $figure [exact [dict get $tables $figure] $slew $load] $value"
         }
     }
     return [join $lines \n]
@@ -696,7 +668,7 @@ proc ::whisk::compare::main {arguments} {
                 error "no cells"
             }
             write $names [gather $names]
-            puts "compare: wrote [relative $report]"
+            puts "compare: wrote [cited $report]"
         }
         pick {
             if {[llength $names] != 5} {

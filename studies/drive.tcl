@@ -339,19 +339,6 @@ proc ::whisk::drive::run {name names} {
 
 # Key of the greatest value. Equal values go to the first key in sorted
 # order, so the pick does not depend on the order given.
-proc ::whisk::drive::worst {values} {
-    set best ""
-    foreach key [lsort [dict keys $values]] {
-        if {$best eq "" || [dict get $values $key] > [dict get $values $best]} {
-            set best $key
-        }
-    }
-    if {$best eq ""} {
-        error "no values to pick from"
-    }
-    return $best
-}
-
 proc ::whisk::drive::ratio {ours peer} {
     if {$peer <= 0 || $ours <= 0} {
         error "cannot divide $ours by $peer"

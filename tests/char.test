@@ -313,12 +313,12 @@ test char-liberty-garbled {a Liberty attribute without its semicolon fails} -bod
 } -returnCodes error -match glob -result {*garbled.lib: expected ";" at token *}
 
 test char-verilog-expression {functions are written in Verilog operators} -body {
-    list [::whisk::verilog::expression {!(A & B)}] [::whisk::verilog::expression {!((A1 & A2) | B1)}] \
-        [::whisk::verilog::expression 1]
+    list [::whisk::verilog::operators {!(A & B)}] [::whisk::verilog::operators {!((A1 & A2) | B1)}] \
+        [::whisk::verilog::operators 1]
 } -result {{~(A & B)} {~((A1 & A2) | B1)} 1'b1}
 
 test char-verilog-garbled {an unknown operator is refused} -body {
-    ::whisk::verilog::expression {!(A + B)}
+    ::whisk::verilog::operators {!(A + B)}
 } -returnCodes error -result {"!(A + B)" holds "+"}
 
 test char-verilog-domain {a static-only cell is refused in the domino domain's folder} -body {

@@ -36,16 +36,16 @@ test compare-units {a case library's units give energy as volts times its load u
 # TABLE POINTS
 
 test compare-entry {a table point is found by value, wherever it stands} -body {
-    list [::whisk::compare::entry $table 3e-11 1e-15] [::whisk::compare::entry $table 1e-11 4e-15]
+    list [::whisk::compare::exact $table 3e-11 1e-15] [::whisk::compare::exact $table 1e-11 4e-15]
 } -result {30 40}
 
 test compare-entry-off {a value that is not an index point is refused} -body {
-    ::whisk::compare::entry $table 3e-11 3e-15
+    ::whisk::compare::exact $table 3e-11 3e-15
 } -returnCodes error -result {3e-15 is not a point of the index (1e-15 2e-15 4e-15)}
 
 test compare-entry-near {a value within a millionth of an index point is that point} -body {
-    list [::whisk::compare::entry $table 3.0000001e-11 2e-15] \
-        [catch {::whisk::compare::entry $table 3.00001e-11 2e-15}]
+    list [::whisk::compare::exact $table 3.0000001e-11 2e-15] \
+        [catch {::whisk::compare::exact $table 3.00001e-11 2e-15}]
 } -result {60 1}
 
 test compare-interpolate-points {interpolation at an index point gives its entry} -body {
@@ -85,12 +85,12 @@ test compare-point-grids {tables on two grids have no one stated point} -body {
 # LEAKAGE
 
 test compare-vector {a when is read in the order of the inputs} -body {
-    list [::whisk::compare::vector {A2&!B1&!A1} {A1 A2 B1}] [::whisk::compare::vector !A {A}]
-} -result {{{A1 0} {A2 1} {B1 0}} {{A 0}}}
+    list [::whisk::liberty::vector {A2&!B1&!A1} {A1 A2 B1}] [::whisk::liberty::vector !A {A}]
+} -result {{A1 0 A2 1 B1 0} {A 0}}
 
 foreach {name when} {short !A1&A2 unknown !A1&A2&C twice A1&A1&!B1 garbled A1|A2&B1} {
     test compare-vector-$name {a when that does not give each input once is refused} -body {
-        ::whisk::compare::vector $when {A1 A2 B1}
+        ::whisk::liberty::vector $when {A1 A2 B1}
     } -returnCodes error -match glob -result {*when "*}
 }
 
@@ -100,13 +100,13 @@ test compare-states-missing {a cell without every leakage state is refused} -bod
 
 test compare-extremes {the worst and least states are picked with the values in either order} -body {
     set first {A 0 B 0} ; set second {A 1 B 1}
-    list [::whisk::compare::extremes [list $first 2e-12 {A 0 B 1} 5e-12 $second 9e-12]] \
-        [::whisk::compare::extremes [list $second 2e-12 {A 0 B 1} 5e-12 $first 9e-12]]
+    list [::whisk::table::extremes [list $first 2e-12 {A 0 B 1} 5e-12 $second 9e-12]] \
+        [::whisk::table::extremes [list $second 2e-12 {A 0 B 1} 5e-12 $first 9e-12]]
 } -result {{worst {{A 1 B 1} 9e-12} least {{A 0 B 0} 2e-12}} {worst {{A 0 B 0} 9e-12} least {{A 1 B 1} 2e-12}}}
 
 test compare-extremes-tie {equal values go to the first vector in sorted order} -body {
-    list [::whisk::compare::extremes {{A 1} 3e-12 {A 0} 3e-12}] \
-        [::whisk::compare::extremes {{A 0} 3e-12 {A 1} 3e-12}]
+    list [::whisk::table::extremes {{A 1} 3e-12 {A 0} 3e-12}] \
+        [::whisk::table::extremes {{A 0} 3e-12 {A 1} 3e-12}]
 } -result {{worst {{A 0} 3e-12} least {{A 0} 3e-12}} {worst {{A 0} 3e-12} least {{A 0} 3e-12}}}
 
 # CELLS
@@ -162,7 +162,7 @@ test compare-measured {a table file reads as a view on its own grid} -body {
         arcs {{pin A output Y tables {cell_rise {{1 2} {3 4}} cell_fall {{1 2} {3 4}}
             rise_transition {{1 2} {3 4}} fall_transition {{1 2} {3 4}}
             rise_power {{1 2} {3 4}} fall_power {{1 2} {3 4}}}}}}]
-    list [dict get $view leakage] [::whisk::compare::entry [dict get $view arcs {A Y} cell_fall] 3.5e-11 5e-16]
+    list [dict get $view leakage] [::whisk::compare::exact [dict get $view arcs {A Y} cell_fall] 3.5e-11 5e-16]
 } -result {{!A 1e-13 A 2e-12} 3}
 
 test compare-ratio-zero {a zero divisor fails} -body {

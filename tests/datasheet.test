@@ -22,13 +22,13 @@ proc arc {figures pin} {
 # LEAKAGE PICKS
 
 test datasheet-extremes {the worst and least states are picked in either order} -body {
-    set states {{{A 0 B 0} 4e-3} {{A 0 B 1} 9e-3} {{A 1 B 0} 1e-3} {{A 1 B 1} 2e-3}}
-    list [::whisk::datasheet::extremes $states] [::whisk::datasheet::extremes [lreverse $states]]
-} -result {{{{A 0 B 1} 9e-3} {{A 1 B 0} 1e-3}} {{{A 0 B 1} 9e-3} {{A 1 B 0} 1e-3}}}
+    list [::whisk::table::extremes {{A 0 B 0} 4e-3 {A 0 B 1} 9e-3 {A 1 B 0} 1e-3 {A 1 B 1} 2e-3}] \
+        [::whisk::table::extremes {{A 1 B 1} 2e-3 {A 1 B 0} 1e-3 {A 0 B 1} 9e-3 {A 0 B 0} 4e-3}]
+} -result {{worst {{A 0 B 1} 9e-3} least {{A 1 B 0} 1e-3}} {worst {{A 0 B 1} 9e-3} least {{A 1 B 0} 1e-3}}}
 
 test datasheet-extremes-none {no state fails} -body {
-    ::whisk::datasheet::extremes {}
-} -returnCodes error -result {no leakage state}
+    ::whisk::table::extremes {}
+} -returnCodes error -result {no values to pick from}
 
 test datasheet-leakage {the Liberty's states are picked with their vectors, in both file orders} -body {
     set tt [figures tt.lib]
@@ -37,12 +37,12 @@ test datasheet-leakage {the Liberty's states are picked with their vectors, in b
 } -result {{{A 1 B 0} 0.009} {{A 1 B 1} 0.001} {{A 1 B 0} 0.009} {{A 1 B 1} 0.001}}
 
 test datasheet-when {a when is read into a vector in pin order} -body {
-    ::whisk::datasheet::vector {B & !A} {A B}
+    ::whisk::liberty::vector {B & !A} {A B}
 } -result {A 0 B 1}
 
 test datasheet-when-garbled {a when that names another pin or leaves one out fails} -body {
-    list [catch {::whisk::datasheet::vector {A&C} {A B}} message] $message \
-        [catch {::whisk::datasheet::vector {!A} {A B}} message] $message
+    list [catch {::whisk::liberty::vector {A&C} {A B}} message] $message \
+        [catch {::whisk::liberty::vector {!A} {A B}} message] $message
 } -result {1 {when "A&C": cannot read "C"} 1 {when "!A" leaves B out}}
 
 test datasheet-states-missing {leakage for three of four vectors fails} -body {

@@ -216,12 +216,12 @@ test drive-run-path {the run stops when ngspice is not on PATH} -setup {
 # RATIOS
 
 test drive-worst-order {the greatest of unequal values is picked in either order} -body {
-    list [::whisk::drive::worst {a 1.2 b 1.05}] [::whisk::drive::worst {b 1.05 a 1.2}] \
-        [::whisk::drive::worst {a 1.05 b 1.2}] [::whisk::drive::worst {b 1.2 a 1.05}]
+    list [::whisk::table::worst {a 1.2 b 1.05}] [::whisk::table::worst {b 1.05 a 1.2}] \
+        [::whisk::table::worst {a 1.05 b 1.2}] [::whisk::table::worst {b 1.2 a 1.05}]
 } -result {a a b b}
 
 test drive-worst-equal {equal values go to the first key in sorted order} -body {
-    list [::whisk::drive::worst {01r 1.1 00r 1.1}] [::whisk::drive::worst {00r 1.1 01r 1.1}]
+    list [::whisk::table::worst {01r 1.1 00r 1.1}] [::whisk::table::worst {00r 1.1 01r 1.1}]
 } -result {00r 00r}
 
 # Figures of every name at 10 ps (or 10 fJ, 10 pA), with some of ours set

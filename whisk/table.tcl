@@ -1,7 +1,8 @@
 namespace eval ::whisk::table {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits [file join $root signoff static.limits.toml]
-    namespace export table entry expression evaluate assignments vectors code words contents corners
+    namespace export table entry expression evaluate assignments vectors code words contents corners \
+        worst extremes relative
 }
 
 # CELL TABLE
@@ -107,6 +108,40 @@ proc ::whisk::table::words {vector} {
         return "none"
     }
     return [join [lmap {pin value} $vector {string cat $pin = $value}] " "]
+}
+
+# The key of the greatest value. Equal values go to the first key in sorted
+# order, so the pick does not depend on the order given.
+proc ::whisk::table::worst {values} {
+    set best ""
+    foreach key [lsort [dict keys $values]] {
+        if {$best eq "" || [dict get $values $key] > [dict get $values $best]} {
+            set best $key
+        }
+    }
+    if {$best eq ""} {
+        error "no values to pick from"
+    }
+    return $best
+}
+
+# The greatest and the least of a dict of vector and value, each as
+# {vector value}
+proc ::whisk::table::extremes {values} {
+    set worst [worst $values]
+    set least [worst [dict map {key value} $values {expr {-$value}}]]
+    return [dict create worst [list $worst [dict get $values $worst]] \
+        least [list $least [dict get $values $least]]]
+}
+
+# A path as reports name it, from the project's root
+proc ::whisk::table::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
 }
 
 # CORNERS
