@@ -34,43 +34,50 @@ Measured
 ``tests/stage.sh`` prints every stage of ``make test`` with its wall time and
 core-minutes, and ``.ci/run`` adds the install stage and the total.
 
-The figures below are from ``.ci/run`` on a clean clone of commit d71ec79,
+The figures below are from ``.ci/run`` on a clean clone of commit c9893ab,
 once on all 8 cores and once under ``taskset -c 0,1``.
 
 ============  ===========  ============  ===========  ============
 stage         8 cores      core-minutes  2 cores      core-minutes
 ============  ===========  ============  ===========  ============
-install       29 s         not counted   29 s         not counted
-unit          37.0 s       1.00          39.7 s       1.01
-cells         1.3 s        0.02          1.8 s        0.03
-char          38.8 s       1.90          75.3 s       2.45
-chartest      18.5 s       0.31          21.8 s       0.36
-block         39.2 s       0.72          55.1 s       0.94
-blocktest     2.7 s        0.05          3.7 s        0.06
-signoff       11.6 s       0.70          25.7 s       0.79
-studies       17.0 s       0.57          24.2 s       0.68
-studiestest   14.4 s       0.24          16.6 s       0.28
-total         210 s                      293 s
+install       27 s         not counted   33 s         not counted
+unit          38.1 s       0.89          60.3 s       1.40
+cells         2.0 s        0.03          2.5 s        0.04
+char          88.9 s       4.43          195.4 s      5.66
+chartest      13.6 s       0.23          19.0 s       0.32
+block         47.4 s       0.96          50.6 s       0.95
+blocktest     7.0 s        0.12          6.5 s        0.11
+signoff       16.3 s       1.04          30.6 s       0.95
+studies       108.1 s      8.08          357.8 s      10.12
+studiestest   21.1 s       0.35          32.5 s       0.54
+total         370 s                      789 s
 ============  ===========  ============  ===========  ============
 
-The char stage characterises inv_1 and nand2_1 of whisk_sc8t at tt and ss,
-four make targets that run together. Each runs two ngspice sessions: one at
-two probe loads to find the grid's largest load, and one with every leakage
-state and the 25 grid points. A target takes 19 to 23 s for inv_1 and 32 to
-36 s for nand2_1, whose two pins give two benches a point, so the stage is
-as long as its slowest target on 8 cores. On 2 cores it queues, and its
-core-minutes grow by a third. We have not looked into why. The chartest stage is the leakage cross-check of inv_1 against the
-kit's Liberty, two more ngspice runs.
+The char stage characterises inv_1, nand2_1 and aoi21_1 of whisk_sc8t at tt
+and ss, six make targets that run together, and then writes the datasheets.
+Each target runs two ngspice sessions: one at two probe loads to find the
+grid's largest load, and one with every leakage state and the 25 grid
+points. The cost of a target grows with its benches (one for each pin and
+side vector), so aoi21_1 with five benches and eight leakage states takes
+about 100 s a corner against 20 to 40 s for inv_1 and nand2_1, and the stage
+on 8 cores is as long as aoi21_1. On 2 cores the targets queue, and the
+stage's core-minutes grow by a quarter. We have not looked into why. The
+chartest stage is the leakage cross-check of inv_1 against the kit's
+Liberty, two more ngspice runs.
 
-Against its share, characterisation spends 1.9 of 64 core-minutes on one
-configuration of two cells. The cost grows with the benches a cell needs
-(one for each pin and side vector), so aoi21_1, with five, will take about
-twice as long as nand2_1. The domino cells' transients span microseconds, and
-their cost is not measured yet.
+Against its share, characterisation spends 4.4 of 64 core-minutes on one
+configuration of three cells. The domino cells' transients span
+microseconds, and their cost is not measured yet.
 
-The block takes about the same time on 2 cores as on 8, because most of it
-is the flow's own make overhead between steps, not placement or routing. The
-unit stage is mostly the ngspice runs of the device-bin test. The studies
-stage is the drive comparison (two ngspice sessions, one a corner, run
-together), and the studiestest stage is its hand check, two more ngspice
+The block is the synthesised 8-bit adder and comparator. It takes about the
+same time on 2 cores as on 8, because most of it is the flow's own make
+overhead between steps, not synthesis, placement or routing. The unit stage
+is mostly the ngspice runs of the device-bin test and the KLayout runs of
+the picture test.
+
+The studies stage runs the drive comparison (two ngspice sessions, one a
+corner) and the kit comparison, which characterises each hd peer of a static
+cell at both corners on the grid of its cell, six more targets. It takes 8.1
+of its 20 core-minutes, most of it a21oi_1 as in the char stage. The
+studiestest stage holds the hand checks of both reports, three more ngspice
 runs.
