@@ -27,15 +27,19 @@ proc ::whisk::liberty::list_text {values scale} {
     return [join [lmap value $values {number [expr {$value / $scale}]}] ", "]
 }
 
-# Width and height of a cell from its LEF SIZE line
+# Width and height from the SIZE line of a LEF macro's text
+proc ::whisk::liberty::dimensions {text where} {
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$where has no SIZE line"
+    }
+    return [list $width $height]
+}
+
+# Width and height of a cell from its LEF
 proc ::whisk::liberty::size {library name} {
     variable root
     set path [file join $root build $library lef ${library}__$name.lef]
-    set text [contents $path "run make $library"]
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "$path: no SIZE line"
-    }
-    return [list $width $height]
+    return [dimensions [contents $path "run make $library"] $path]
 }
 
 # Liberty's when of an input vector: !A&B

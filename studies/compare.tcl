@@ -182,9 +182,7 @@ proc ::whisk::compare::macro {path name} {
     if {![regexp "\\nMACRO\\s+$name\\s*\\n(.*?)\\nEND\\s+$name\\s*\\n" $text -> body]} {
         error "$path: no MACRO $name"
     }
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> width height]} {
-        error "$path: MACRO $name has no SIZE line"
-    }
+    lassign [::whisk::liberty::dimensions $body "$path: MACRO $name"] width height
     return [format %.4f [expr {$width * $height}]]
 }
 
