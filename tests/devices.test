@@ -100,11 +100,56 @@ proc statuses {result} {
     return [join $lines \n]
 }
 
-test devices-check-corner {the check stops on a corner the kit does not have} -body {
+# CORNERS
+
+test devices-check-corner {the check stops on a corner the limits file does not have} -body {
     stubbed pass {
-        ::whisk::devices::check [list [case units]] {tt typical} -folder $stubbed
+        ::whisk::devices::check [list [case units]] {tt nokit} -folder $stubbed
     }
-} -returnCodes error -match glob -result {typical is not a corner of *sky130.lib.spice}
+} -returnCodes error -result {nokit is not a corner of signoff/static.limits.toml (tt ss)}
+
+test devices-check-process {the check stops on a corner whose process the kit does not have} -body {
+    stubbed pass {
+        ::whisk::devices::check [list [case units]] {tt slow} -folder $stubbed \
+            -limits [file join $cases nokit.toml]
+    }
+} -returnCodes error -match glob -result {slow: process nokit is not a section of *sky130.lib.spice}
+
+test devices-check-limits-missing {the check stops when the limits file is missing} -body {
+    stubbed pass {
+        ::whisk::devices::check [list [case units]] {tt} -folder $stubbed \
+            -limits [file join $cases absent.toml]
+    }
+} -returnCodes error -match glob -result {*absent.toml: no such file}
+
+test devices-check-limits-garbled {the check stops on a limits file that does not parse} -body {
+    stubbed pass {
+        ::whisk::devices::check [list [case units]] {ss} -folder $stubbed \
+            -limits [file join $cases garbled.toml]
+    }
+} -returnCodes error -match glob -result {*garbled.toml:7: cannot read "vdd = 1.6 V"}
+
+# Each deck is read back from its run folder
+proc decks {result} {
+    set lines {}
+    dict for {corner outcomes} [dict get $result outcomes] {
+        set folder [dict get [lindex [dict values $outcomes] 0] folder]
+        set text [::whisk::table::contents [file join $folder deck.sp]]
+        foreach pattern {{^\.lib \S+ (\S+)$} {^\.temp (\S+)$} {^Vsupply vdd 0 (\S+)$}} {
+            if {![regexp -line $pattern $text -> value]} {
+                error "$corner deck has no line $pattern"
+            }
+            lappend lines $corner $value
+        }
+    }
+    return $lines
+}
+
+test devices-check-supply {each corner runs at the process, temperature and supply of the limits file} -body {
+    stubbed pass {
+        decks [::whisk::devices::check [list [case narrow]] {tt ss} -folder $stubbed]
+    }
+} -result {tt tt tt 25 tt 1.8 ss ss ss 100 ss 1.6}
 
 test devices-stub-pass {every device passes when every current is printed} -body {
     stubbed pass {
@@ -188,6 +233,19 @@ test devices-runner-fail {the runner lists the failing devices and exits non-zer
 test devices-runner-garbled {the runner exits non-zero on a garbled M line} -body {
     runner -folder $stubbed [case garbled]
 } -match glob -result {1 {checkdevices: *garbled.cdl:5: cannot read device line*}}
+
+test devices-runner-corners {the runner takes every corner of the limits file by default} -body {
+    stubbed pass {
+        lassign [runner -folder $stubbed [case narrow]] code output
+    }
+    list $code [regexp -inline {corners [^,]*} $output]
+} -result {0 {{corners tt ss}}}
+
+test devices-runner-limits {the runner exits non-zero on a limits file that does not parse} -body {
+    stubbed pass {
+        runner -folder $stubbed -limits [file join $cases garbled.toml] [case narrow]
+    }
+} -match glob -result {1 {checkdevices: *garbled.toml:7: cannot read "vdd = 1.6 V"}}
 
 test devices-runner-path {the runner exits non-zero when ngspice is not on PATH} -setup {
     set path $env(PATH)

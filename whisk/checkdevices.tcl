@@ -4,18 +4,18 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 proc usage {message} {
     puts stderr "checkdevices: $message"
-    puts stderr "usage: tclsh whisk/checkdevices.tcl ?-corners LIST? ?-jobs N? ?-timeout S? ?-folder DIR? ?FILE.cdl ...?"
-    puts stderr "Corners default to tt and ss, files to every CDL of the project."
+    puts stderr "usage: tclsh whisk/checkdevices.tcl ?-corners LIST? ?-limits FILE? ?-jobs N? ?-timeout S? ?-folder DIR? ?FILE.cdl ...?"
+    puts stderr "Corners default to every corner of the limits file (signoff/static.limits.toml),"
+    puts stderr "files to every CDL of the project."
     exit 2
 }
 
-set corners {tt ss}
 set options {}
 set paths {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -glob -- $word {
-        -corners - -jobs - -timeout - -folder {
+        -corners - -limits - -jobs - -timeout - -folder {
             if {$index + 1 >= [llength $argv]} {
                 usage "$word needs a value"
             }
@@ -34,7 +34,16 @@ if {![llength $paths]} {
     set paths [::whisk::devices::project]
 }
 
-if {[catch {::whisk::devices::check $paths $corners {*}$options} result]} {
+if {[catch {
+    if {![info exists corners]} {
+        set limits $::whisk::table::limits
+        if {[dict exists $options -limits]} {
+            set limits [dict get $options -limits]
+        }
+        set corners [dict keys [::whisk::table::corners $limits]]
+    }
+    ::whisk::devices::check $paths $corners {*}$options
+} result]} {
     puts stderr "checkdevices: $result"
     exit 1
 }

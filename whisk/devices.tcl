@@ -1,7 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval ::whisk::devices {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable temperatures {tt 25 ss 100}    ;# as in signoff/static.limits.toml
-    variable supply 1.8
     variable prefix sky130_fd_pr__
     variable scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
     variable state
@@ -242,24 +242,16 @@ proc ::whisk::devices::sections {} {
     return $names
 }
 
-proc ::whisk::devices::temperature {corner} {
-    variable temperatures
-    if {[dict exists $temperatures $corner]} {
-        return [dict get $temperatures $corner]
-    }
-    return 25
-}
-
 # Writes one operating point of every device in the list, each on its own
-# ammeter Vd<index>, with index and key pairs as given.
+# ammeter Vd<index>, with index and key pairs as given. The corner is one of
+# ::whisk::table::corners, and its process names the section of the models.
 proc ::whisk::devices::deck {path corner devices} {
-    variable supply
     set lines [list \
-        "* whisk device bins, $corner" \
-        ".lib [library] $corner" \
+        "* whisk device bins, [dict get $corner name] [dict get $corner vdd] V [dict get $corner temp] C" \
+        ".lib [library] [dict get $corner process]" \
         ".option gmin=1e-15" \
-        ".temp [temperature $corner]" \
-        "Vsupply vdd 0 $supply"]
+        ".temp [dict get $corner temp]" \
+        "Vsupply vdd 0 [dict get $corner vdd]"]
 
     # devices fully on
     set prints {}
@@ -394,7 +386,7 @@ proc ::whisk::devices::launch {corner indices} {
     foreach index $indices {
         lappend devices $index [lindex $state(keys) $index]
     }
-    deck [file join $folder deck.sp] $corner $devices
+    deck [file join $folder deck.sp] [dict get $state(corners) $corner] $devices
 
     set state(run,$serial) [dict create corner $corner indices $indices folder $folder]
     incr state(running)
@@ -509,14 +501,14 @@ proc ::whisk::devices::record {corner index status detail folder} {
 
 # CHECK
 
-# Loads every device of the CDL files at every corner and returns a dict:
-# devices (from collect), outcomes (corner, then key, then status pass or
-# fail with detail and run folder), runs and seconds.
+# Loads every device of the CDL files at every named corner of the limits
+# file and returns a dict: devices (from collect), outcomes (corner, then
+# key, then status pass or fail with detail and run folder), runs and seconds.
 proc ::whisk::devices::check {paths corners args} {
     variable root
     variable state
     set options [dict create -folder [file join $root build devices check] \
-        -jobs 2 -timeout 300]
+        -jobs 2 -timeout 300 -limits $::whisk::table::limits]
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "unknown option $option"
@@ -538,18 +530,27 @@ proc ::whisk::devices::check {paths corners args} {
     if {$program eq ""} {
         error "ngspice is not on PATH"
     }
-    set sections [sections]
     if {![llength $corners]} {
         error "no corners"
     }
-    foreach corner $corners {
-        if {$corner ni $sections} {
-            error "$corner is not a corner of [library]"
+    set limits [dict get $options -limits]
+    set known [::whisk::table::corners $limits]
+    set sections [sections]
+    set chosen {}
+    foreach name $corners {
+        if {![dict exists $known $name]} {
+            error "$name is not a corner of [::whisk::table::relative $limits] ([dict keys $known])"
         }
+        set process [dict get $known $name process]
+        if {$process ni $sections} {
+            error "$name: process $process is not a section of [library]"
+        }
+        dict set chosen $name [dict get $known $name]
     }
 
     array unset state
     set state(program) $program
+    set state(corners) $chosen
     set state(folder) [file normalize [dict get $options -folder]]
     set state(timeout) [dict get $options -timeout]
     set state(keys) [dict keys $devices]
