@@ -96,12 +96,13 @@ $(SC8T)/pictures/whisk_sc8t__%.png: $(SC8T)/mag/whisk_sc8t__%.mag char/picture.p
 	klayout -zz -rd gds=$(SC8T)/gds/whisk_sc8t__$*.gds -rd cell=whisk_sc8t__$* \
 		-rd layers=$(KIT_LYP) -rd output=$@ -r char/picture.py
 
-# Copies built views into libs/ for a commit
-views: sc8t char datasheet
+# Copies built views into libs/ and built reports into reports/ for a commit
+views: sc8t char datasheet compare-drive compare
 	for view in mag cdl lef lib verilog/static doc/static; do \
 		mkdir -p libs/whisk_sc8t/$$view; \
 		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
 	done
+	cp $(REPORTS)/drive_hd.rst $(REPORTS)/compare_hd.rst reports/
 
 include block/block.mk
 
@@ -110,6 +111,10 @@ probe-licon11:
 	tests/probe.sh tests/cases/licon11/contact_at_050.patch drc,abutment,lvs
 
 # STUDIES
+# Reports are written under build/ like every other view, and make views
+# copies them into reports/
+REPORTS := build/reports
+
 # Our cells against their hd peers, extracted alike, one ngspice session a corner
 DRIVE := build/studies/drive
 DRIVE_CORNERS := $(shell tclsh studies/drive.tcl corners)
@@ -138,6 +143,7 @@ COMPARE_TABLES := $(foreach corner,$(CHAR_CORNERS),\
 
 .PHONY: compare
 compare: $(COMPARE_TABLES) $(SC8T_LIBS)
+	@mkdir -p $(REPORTS)
 	tclsh studies/compare.tcl report $(SC8T_CELLS)
 
 .SECONDARY: $(COMPARE_PEERS:%=$(EXTRACTED)/$(KIT)__%.spice)
@@ -175,7 +181,12 @@ pending:
 	@echo "signoff/pending, $$(grep -cv '^\s*\(#\|$$\)' signoff/pending) open rows:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
+# The checkout's state is taken before the first stage, and the last stage
+# runs make on the finished build and fails on any change to it since.
+CHECKOUT_STATE := build/checkout/state
+
 test:
+	@tests/checkout.sh record $(CHECKOUT_STATE)
 	$(STAGE) unit $(MAKE) -s unit
 	$(STAGE) cells $(MAKE) -s sc8t
 	$(STAGE) char $(MAKE) -s -j$(NPROC) char datasheet
@@ -185,6 +196,7 @@ test:
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
 	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare
 	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test'
+	$(STAGE) checkout tests/checkout.sh check $(CHECKOUT_STATE) $(MAKE) -s
 	@$(MAKE) -s pending
 
 clean:

@@ -6,7 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] w
 namespace eval ::whisk::drive {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable folder [file join $root build studies drive]
-    variable report [file join $root reports drive_hd.rst]
+    variable report [file join $root build reports drive_hd.rst]
     variable pending [file join $root signoff pending]
     variable configuration signoff/whisk_sc8t.toml
     variable library whisk_sc8t
@@ -477,23 +477,16 @@ proc ::whisk::drive::gate {gated rows} {
 
 # REPORT
 
-# Commit of the tree that a report is written from; other studies name
-# their own report
-proc ::whisk::drive::commit {{path ""}} {
+# Commit of the tree that a report is written from. Reports are written
+# under build/, which git ignores, so a second run at one commit names it
+# the same way.
+proc ::whisk::drive::commit {} {
     variable root
-    variable report
-    if {$path eq ""} {
-        set path $report
-    }
     set previous [pwd]
     cd $root
     try {
         set hash [exec git rev-parse --short HEAD]
-
-        # The report is left out of the check, so a second run at one commit
-        # names it the same way.
-        set relative [string range $path [string length $root/] end]
-        set changes [exec git status --porcelain -- . ":(exclude)$relative"]
+        set changes [exec git status --porcelain]
     } on error message {
         error "cannot read the commit: $message"
     } finally {
@@ -677,6 +670,7 @@ proc ::whisk::drive::write {names comparison corners rows} {
     lappend lines "" "Ratios in bold are over [format %.2f $limit]. Leakage is judged on the\
         worst vectors only."
 
+    file mkdir [file dirname $report]
     set channel [open $report w]
     puts $channel [join $lines \n]
     close $channel
@@ -720,7 +714,7 @@ proc ::whisk::drive::main {arguments} {
             set rows [rows]
             write $names $comparison $corners $rows
             set offences [gate [dict get $comparison gated] $rows]
-            puts "drive: wrote [string range $report [string length $::whisk::drive::root/] end]"
+            puts "drive: wrote [relative $report]"
             foreach line $offences {
                 puts "drive: $line"
             }

@@ -313,6 +313,85 @@ test drive-report-gate {the report is written and the run fails on a ratio witho
         [regexp {\*\*1\.200\*\*} $text]
 } -result {1 1 1 1}
 
+test drive-report-built {the report is written under build/, never over the committed one} -body {
+    ::whisk::table::relative $::whisk::drive::report
+} -result build/reports/drive_hd.rst
+
+# COMMIT
+
+# Runs a script with the bench's root in a throw-away repository of one
+# committed file, with build/ ignored
+proc committed {body} {
+    set folder [file join $::scratch repository]
+    file delete -force $folder
+    file mkdir $folder
+    set previous [pwd]
+    cd $folder
+    try {
+        exec git init -q
+        foreach {name text} {.gitignore build/ notes.txt first} {
+            set channel [open $name w]
+            puts $channel $text
+            close $channel
+        }
+        exec git add .gitignore notes.txt
+        exec git -c user.name=drive -c user.email=drive@localhost -c commit.gpgsign=false \
+            commit -q -m "Test repository"
+        set hash [exec git rev-parse --short HEAD]
+    } finally {
+        cd $previous
+    }
+    set saved $::whisk::drive::root
+    set ::whisk::drive::root $folder
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::whisk::drive::root $saved
+    }
+    return $hash
+}
+
+test drive-commit-clean {a clean checkout with a built report is named by its hash alone} -body {
+    set hash [committed {
+        file mkdir [file join $::whisk::drive::root build reports]
+        close [open [file join $::whisk::drive::root build reports drive_hd.rst] w]
+        set name [::whisk::drive::commit]
+    }]
+    expr {$name eq $hash ? "hash" : $name}
+} -result hash
+
+test drive-commit-changed {a changed tracked file is named} -body {
+    set hash [committed {
+        set channel [open [file join $::whisk::drive::root notes.txt] a]
+        puts $channel second
+        close $channel
+        set name [::whisk::drive::commit]
+    }]
+    expr {$name eq "$hash with uncommitted changes" ? "changed" : $name}
+} -result changed
+
+test drive-commit-untracked {a new untracked file is named} -body {
+    set hash [committed {
+        close [open [file join $::whisk::drive::root draft.txt] w]
+        set name [::whisk::drive::commit]
+    }]
+    expr {$name eq "$hash with uncommitted changes" ? "changed" : $name}
+} -result changed
+
+test drive-commit-outside {a root outside any git work tree fails} -setup {
+    set folder [file join $scratch outside]
+    file delete -force $folder
+    file mkdir $folder
+    set saved $::whisk::drive::root
+    set ::whisk::drive::root $folder
+    set env(GIT_CEILING_DIRECTORIES) $scratch
+} -body {
+    ::whisk::drive::commit
+} -cleanup {
+    set ::whisk::drive::root $saved
+    unset env(GIT_CEILING_DIRECTORIES)
+} -returnCodes error -match glob -result {cannot read the commit: *not a git repository*}
+
 test drive-report-missing {the report stops when a corner has no figures} -body {
     set folder [file join $scratch report]
     file delete -force [file join $folder ss]

@@ -21,8 +21,14 @@ extracted and simulated on our own bench.
 
 ```
 make          # builds every library's views, characterises them, routes the block, writes the study reports
-make test     # unit tests, the build, every signoff run, the studies, then the pending list
+make test     # unit tests, the build, every signoff run, the studies, the checkout check, then the pending list
 ```
+
+Every target writes under `build/`, which git ignores, and leaves the
+committed files alone. `make test` records the state of the checkout before
+its first stage, and its last stage runs `make` on the finished build and
+fails if a tracked file has changed or an untracked file has appeared since
+(`tests/checkout.sh`).
 
 `.ci/run` installs the Debian and PyPI packages that these use and then runs
 `make test`. The machine must also provide Magic, Netgen, ngspice, KLayout,
@@ -58,7 +64,8 @@ never edited here.
 | `reports/` | short committed reports |
 | `tests/` | tcltest and pytest suites, `cases/` and `fixtures/` |
 
-`make views` copies the built views into `libs/` for a commit.
+`make views` copies the built views into `libs/` and the built study reports
+from `build/reports/` into `reports/`, for a commit.
 
 `make char` characterises every cell at every corner of
 `signoff/static.limits.toml` (tt 1.80 V 25 C and ss 1.60 V 100 C). Each
@@ -90,13 +97,13 @@ is not ours, other than the kit's tap and fill cells, and on any row cell
 that the block lacks. The flow's timing report, with the worst path against
 a 10 ns virtual clock, is `build/block/sc8t/reports/sc8t/addcmp8/base/6_finish.rpt`.
 
-`make compare-drive` writes `reports/drive_hd.rst`. Every ratio of ours over
-the peer's above 1.10 must stand in `signoff/pending` under its `drive:` key,
-and a `drive:` row whose ratio is back within 1.10 must go, or the target
-fails. The `rebuilt`
-check of signoff holds the committed views equal to a fresh build.
+`make compare-drive` writes `build/reports/drive_hd.rst`. Every ratio of ours
+over the peer's above 1.10 in it must stand in `signoff/pending` under its
+`drive:` key, and a `drive:` row whose ratio is back within 1.10 must go, or
+the target fails. The `rebuilt` check of signoff holds the committed views
+equal to a fresh build.
 
-`make compare` writes `reports/compare_hd.rst`, which sets the area, delay,
+`make compare` writes `build/reports/compare_hd.rst`, which sets the area, delay,
 transition, energy and leakage of each static cell beside its hd peer at tt
 and ss. The peer is extracted by `signoff extract` and characterised by
 `char/char.tcl` on the grid of our cell, one target a peer and corner in
