@@ -77,6 +77,7 @@ command=$1
 file=$(realpath -m -- "$2")
 shift 2
 
+command -v git > /dev/null || fail "git is not on PATH"
 top=$(git rev-parse --show-toplevel 2> /dev/null) || fail "$PWD is not in a git work tree"
 cd "$top" || fail "cannot enter $top"
 

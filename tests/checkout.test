@@ -151,4 +151,19 @@ test checkout-outside {a folder outside any git work tree fails} -body {
     }
 } -match glob -result {1 {checkout: *outside is not in a git work tree}}
 
+test checkout-git {a machine without git fails} -setup {
+    repository
+    set folder [file join $scratch bin]
+    file mkdir $folder
+    foreach tool {bash realpath} {
+        file link -symbolic [file join $folder $tool] [auto_execok $tool]
+    }
+    set path $env(PATH)
+    set env(PATH) $folder
+} -body {
+    checkout $repository record $state
+} -cleanup {
+    set env(PATH) $path
+} -result {1 {checkout: git is not on PATH}}
+
 cleanupTests
