@@ -19,6 +19,7 @@ namespace eval ::whisk::char {
     variable start 100e-12          ;# rising input edge
     variable settled 0.01           ;# of VDD, left at the end of each half cycle
     variable timeout 900            ;# s, a run
+    variable seconds 0.0            ;# s, the last still session
 
     # Input capacitance is taken at this grid point (slew, load), the one
     # whose delays the Verilog model carries.
@@ -116,6 +117,26 @@ proc ::whisk::char::benches {cell} {
             lappend benches [dict create name b[llength $benches] \
                 pin [dict get $arc pin] output [dict get $arc output] \
                 sense [dict get $arc sense] vector $vector]
+        }
+    }
+    return $benches
+}
+
+# One still bench for every input pin and each side vector under which the
+# pin moves no output, each named s<index>. Levels are the outputs' rails.
+proc ::whisk::char::still_benches {cell} {
+    set function [dict get $cell function]
+    set inputs [dict get $cell inputs]
+    set outputs [dict get $cell outputs]
+    set benches {}
+    foreach pin $inputs {
+        foreach vector [still $function $inputs $outputs $pin] {
+            set levels {}
+            foreach output $outputs {
+                dict set levels $output [evaluate [expression $function $output] \
+                    [dict merge $vector [list $pin 0]]]
+            }
+            lappend benches [dict create name s[llength $benches] pin $pin vector $vector levels $levels]
         }
     }
     return $benches
@@ -223,17 +244,12 @@ proc ::whisk::char::names {benches states count} {
     return $names
 }
 
-# Writes the deck of one cell at one corner. Points is a list of {slew
-# load half step}, every one inside the limits {least slew, greatest slew,
-# least load, greatest load}.
-proc ::whisk::char::deck {corner subckt path cell benches states points limits} {
+# Title, models and the input source of a deck, at its first point. Every
+# point must lie inside the limits {least slew, greatest slew, least load,
+# greatest load}.
+proc ::whisk::char::preamble {corner subckt path title points limits} {
     variable start
     set vdd [dict get $corner vdd]
-    set middle [format %.6g [expr {$vdd / 2.0}]]
-    set low [format %.6g [expr {0.2 * $vdd}]]
-    set high [format %.6g [expr {0.8 * $vdd}]]
-    set ports [::whisk::spice::ports $path $subckt]
-    set pins [concat [dict get $cell inputs] [dict get $cell outputs] VGND VNB VPB VPWR]
     foreach point $points {
         inside $limits {*}[lrange $point 0 1]
     }
@@ -241,9 +257,8 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
         error "no grid point"
     }
     lassign [lindex $points 0] slew load half
-
-    set lines [list \
-        "* $subckt characterisation, [dict get $corner name] $vdd V [dict get $corner temp] C" \
+    return [list \
+        "* $subckt $title, [dict get $corner name] $vdd V [dict get $corner temp] C" \
         ".lib [::whisk::devices::library] [dict get $corner process]" \
         ".include $path" \
         ".option gmin=1e-15" \
@@ -252,6 +267,41 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
         "" \
         "Vside side 0 $vdd" \
         "Vin in 0 pwl(0 0 $start 0 {$start+slew/0.6} $vdd {$start+half} $vdd {$start+half+slew/0.6} 0)"]
+}
+
+# Charge drawn from VPWR and VPB in each half cycle, and the current at the
+# end of each half, where the edge has settled
+proc ::whisk::char::supply {prefix name rise fall stop before end} {
+    return [list \
+        "let ${prefix}_supply = i(vp_$name) + i(vb_$name)" \
+        "meas tran ${prefix}_q1 integ ${prefix}_supply from=$rise to=$fall" \
+        "meas tran ${prefix}_q2 integ ${prefix}_supply from=$fall to=$stop" \
+        "meas tran ${prefix}_i1 find ${prefix}_supply at=$before" \
+        "meas tran ${prefix}_i2 find ${prefix}_supply at=$end"]
+}
+
+# Times of one point: the two input edges, the end, and the two reading
+# times two steps before the second edge and the end, where the previous
+# edge has settled and the next has not begun
+proc ::whisk::char::times {half step} {
+    variable start
+    return [lmap value [list $start [expr {$start + $half}] [expr {$start + 2 * $half}] \
+            [expr {$start + $half - 2 * $step}] [expr {$start + 2 * $half - 2 * $step}] \
+            [expr {$start + 2 * $half + 10 * $step}]] {
+        format %.6g $value
+    }]
+}
+
+# Writes the deck of one cell at one corner. Points is a list of {slew
+# load half step}.
+proc ::whisk::char::deck {corner subckt path cell benches states points limits} {
+    set vdd [dict get $corner vdd]
+    set middle [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {0.2 * $vdd}]]
+    set high [format %.6g [expr {0.8 * $vdd}]]
+    set ports [::whisk::spice::ports $path $subckt]
+    set pins [concat [dict get $cell inputs] [dict get $cell outputs] VGND VNB VPB VPWR]
+    set lines [preamble $corner $subckt $path characterisation $points $limits]
 
     # ARC BENCHES
     foreach bench $benches {
@@ -298,17 +348,10 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
     set index 0
     foreach point $points {
         lassign $point slew load half step
-        set rise [format %.6g $start]
-        set fall [format %.6g [expr {$start + $half}]]
-        set stop [format %.6g [expr {$start + 2 * $half}]]
-
-        # Currents and levels are read two steps before each input edge and
-        # the end, where the previous edge has settled and the next has not begun
-        set before [format %.6g [expr {$start + $half - 2 * $step}]]
-        set end [format %.6g [expr {$start + 2 * $half - 2 * $step}]]
+        lassign [times $half $step] rise fall stop before end finish
         lappend lines "" "* point $index, slew $slew s, load $load F" \
             "alterparam slew=$slew" "alterparam load=$load" "alterparam half=$half" "reset" \
-            [format "tran %s %.6g 0 %s" $step [expr {$start + 2 * $half + 10 * $step}] $step]
+            "tran $step $finish 0 $step"
         set prints {}
         foreach bench $benches {
             set prefix [dict get $bench name]_p$index
@@ -327,11 +370,7 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
                 "meas tran ${prefix}_delay_$secondout trig v(in) val=$middle $second=1 targ $node val=$middle $secondout=1" \
                 "meas tran ${prefix}_slew_rise trig $node val=$low rise=1 targ $node val=$high rise=1" \
                 "meas tran ${prefix}_slew_fall trig $node val=$high fall=1 targ $node val=$low fall=1" \
-                "let ${prefix}_supply = i(vp_$name) + i(vb_$name)" \
-                "meas tran ${prefix}_q1 integ ${prefix}_supply from=$rise to=$fall" \
-                "meas tran ${prefix}_q2 integ ${prefix}_supply from=$fall to=$stop" \
-                "meas tran ${prefix}_i1 find ${prefix}_supply at=$before" \
-                "meas tran ${prefix}_i2 find ${prefix}_supply at=$end" \
+                {*}[supply $prefix $name $rise $fall $stop $before $end] \
                 "meas tran ${prefix}_charge_rise integ i(vi_$name) from=$rise to=$fall" \
                 "meas tran ${prefix}_q4 integ i(vi_$name) from=$fall to=$stop" \
                 "let ${prefix}_charge_fall = -${prefix}_q4" \
@@ -348,6 +387,87 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
             foreach figure {energy_rise energy_fall charge_fall} {
                 lappend prints ${prefix}_$figure
             }
+        }
+        lappend lines "print [join $prints { }]"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# STILL DECK
+
+proc ::whisk::char::still_names {benches count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach bench $benches {
+            set prefix [dict get $bench name]_p$index
+            lappend names ${prefix}_energy_rise ${prefix}_energy_fall
+            # ngspice prints measurement names in lower case
+            dict for {output level} [dict get $bench levels] {
+                foreach edge {rise fall} {
+                    lappend names [string tolower ${prefix}_${output}_${edge}]_end_[expr {$level ? "high" : "low"}]
+                }
+            }
+        }
+    }
+    return $names
+}
+
+# Writes the deck of the still benches of one cell at one corner: each
+# input edge under a side vector that keeps every output at its rail, every
+# output loaded. The energy of an edge is that of the arc benches, without
+# a load's C x VDD^2, since no output moves.
+proc ::whisk::char::still_deck {corner subckt path cell benches points limits} {
+    set vdd [dict get $corner vdd]
+    set ports [::whisk::spice::ports $path $subckt]
+    set pins [concat [dict get $cell inputs] [dict get $cell outputs] VGND VNB VPB VPWR]
+    set lines [preamble $corner $subckt $path "still benches" $points $limits]
+
+    # BENCHES
+    foreach bench $benches {
+        set name [dict get $bench name]
+        set wiring [dict create VGND 0 VNB 0 VPB b_$name VPWR p_$name [dict get $bench pin] a_$name]
+        foreach {pin value} [dict get $bench vector] {
+            dict set wiring $pin [expr {$value ? "side" : "0"}]
+        }
+        foreach output [dict get $cell outputs] {
+            dict set wiring $output o_${name}_$output
+        }
+        lappend lines "" "* [dict get $bench pin] still, [words [dict get $bench vector]]" \
+            "Vp_$name p_$name 0 $vdd" "Vb_$name b_$name 0 $vdd" "Vi_$name in a_$name 0" \
+            "X$name [::whisk::spice::nodes $subckt $ports $pins $wiring] $subckt"
+        foreach output [dict get $cell outputs] {
+            lappend lines "Cl_${name}_$output o_${name}_$output 0 {load}"
+        }
+    }
+    lappend lines "" ".control"
+
+    # POINTS
+    set index 0
+    foreach point $points {
+        lassign $point slew load half step
+        lassign [times $half $step] rise fall stop before end finish
+        lappend lines "" "* point $index, slew $slew s, load $load F" \
+            "alterparam slew=$slew" "alterparam load=$load" "alterparam half=$half" "reset" \
+            "tran $step $finish 0 $step"
+        set prints {}
+        foreach bench $benches {
+            set name [dict get $bench name]
+            set prefix ${name}_p$index
+            lappend lines {*}[supply $prefix $name $rise $fall $stop $before $end]
+            dict for {output level} [dict get $bench levels] {
+                set rail [expr {$level ? "high" : "low"}]
+                set label [string tolower ${prefix}_$output]
+                lappend lines \
+                    "meas tran ${label}_rise_end_$rail find v(o_${name}_$output) at=$before" \
+                    "meas tran ${label}_fall_end_$rail find v(o_${name}_$output) at=$end"
+            }
+            set duration [format %.6g $half]
+            lappend lines \
+                "let ${prefix}_energy_rise = -$vdd * (${prefix}_q1 - ${prefix}_i1 * $duration)" \
+                "let ${prefix}_energy_fall = -$vdd * (${prefix}_q2 - ${prefix}_i2 * $duration)"
+            lappend prints ${prefix}_energy_rise ${prefix}_energy_fall
         }
         lappend lines "print [join $prints { }]"
         incr index
@@ -513,6 +633,7 @@ proc ::whisk::char::run {library name cornername} {
     }
     set benches [benches $cell]
     set states [states $cell]
+    set energies [energies $library $name $corner $cell $grid $largest]
 
     set points {}
     foreach slew [dict get $grid slews] {
@@ -581,7 +702,42 @@ proc ::whisk::char::run {library name cornername} {
         label [label $corner] vdd $vdd temp [dict get $corner temp] \
         process [dict get $corner process] \
         slews [dict get $grid slews] loads [dict get $grid loads] sample $sample \
-        pins $pins arcs $arcs leakage $leakage]
+        pins $pins arcs $arcs leakage $leakage input_power $energies]
+}
+
+# Energy of each input edge that moves no output, at every slew of the grid
+# and its least load, in a session of its own. The still benches are kept
+# out of the grid's deck, where each would be simulated at all 25 points.
+proc ::whisk::char::energies {library name corner cell grid largest} {
+    variable seconds
+    set benches [still_benches $cell]
+    set seconds 0.0
+    if {![llength $benches]} {
+        return {}
+    }
+    set started [clock milliseconds]
+    set load [lindex [dict get $grid loads] 0]
+    set slews [dict get $grid slews]
+    set points [lmap slew $slews {list $slew $load [half $slew $load $largest] [step $slew]}]
+    set text [still_deck $corner ${library}__$name [netlist $library $name] $cell $benches \
+        $points [dict get $grid limits]]
+    set values [simulate [file join [folder $library $name [dict get $corner name]] still] \
+        $text [still_names $benches [llength $points]] [dict get $corner vdd]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set result {}
+    foreach bench $benches {
+        set entry [dict create pin [dict get $bench pin] vector [dict get $bench vector]]
+        foreach edge {rise fall} {
+            set row {}
+            for {set index 0} {$index < [llength $slews]} {incr index} {
+                lappend row [dict get $values [dict get $bench name]_p${index}_energy_$edge]
+            }
+            dict set entry ${edge}_power $row
+        }
+        lappend result $entry
+    }
+    return $result
 }
 
 # TABLE FILES
@@ -603,6 +759,7 @@ proc ::whisk::char::save {result} {
 # Reads a table file back into a child interpreter, so nothing in it runs
 # in the caller's.
 proc ::whisk::char::load {library name corner} {
+    variable kit
     set path [tables $library $name $corner]
     set text [contents $path "run make char"]
     set child [interp create -safe]
@@ -614,7 +771,7 @@ proc ::whisk::char::load {library name corner} {
     } finally {
         interp delete $child
     }
-    foreach key {library cell corner label vdd temp process slews loads pins arcs leakage} {
+    foreach key {library cell corner label vdd temp process slews loads pins arcs leakage input_power} {
         if {![dict exists $result $key]} {
             error "$path: no $key"
         }
@@ -622,7 +779,48 @@ proc ::whisk::char::load {library name corner} {
     if {[dict get $result cell] ne $name || [dict get $result corner] ne $corner} {
         error "$path: holds [dict get $result cell] at [dict get $result corner]"
     }
+    set cell [cell [expr {$library eq $kit ? [counterpart $library $name] : $name}]]
+    if {[catch {still_check $result $cell} message]} {
+        error "$path: $message"
+    }
     return $result
+}
+
+# The input-pin energies of a table file hold one entry for each still
+# bench of the cell, in the benches' order, with a number at every slew
+proc ::whisk::char::still_check {tables cell} {
+    set entries [dict get $tables input_power]
+    set benches [still_benches $cell]
+    set count [llength [dict get $tables slews]]
+    set index 0
+    foreach bench $benches {
+        set pin [dict get $bench pin]
+        set vector [dict get $bench vector]
+        set where "$pin with [words $vector]"
+        set entry [lindex $entries $index]
+        if {[catch {dict get $entry pin} found] || [catch {dict get $entry vector} side]
+                || $found ne $pin || $side ne $vector} {
+            error "no input energy of $where"
+        }
+        foreach key {rise_power fall_power} {
+            if {![dict exists $entry $key]} {
+                error "no $key of $where"
+            }
+            set row [dict get $entry $key]
+            if {[llength $row] != $count} {
+                error "$key of $where has [llength $row] values, not $count"
+            }
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    error "$key of $where holds \"$value\""
+                }
+            }
+        }
+        incr index
+    }
+    if {[llength $entries] != [llength $benches]} {
+        error "[llength $entries] input energies, not [llength $benches]"
+    }
 }
 
 # MAIN
@@ -647,7 +845,8 @@ proc ::whisk::char::main {arguments} {
             set started [clock milliseconds]
             save [run $library $name $corner]
             puts "char: $library $name $corner,\
-                [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+                [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s\
+                ([format %.1f $::whisk::char::seconds] s still benches)"
         }
         default {
             error $usage

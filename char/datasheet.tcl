@@ -157,7 +157,53 @@ proc ::whisk::datasheet::figures {library name corner} {
     if {[dict size $states] != $count} {
         error "${library}__$name: [dict size $states] leakage states, not $count"
     }
+    dict set figures energies [energies $library $name $cell [dict get $figures slew]]
     return [dict merge $figures [extremes $states]]
+}
+
+# Energy of each input edge that moves no output, at the stated slew: one
+# internal_power group of the input pin for each side vector that keeps
+# the outputs still, and none for another vector
+proc ::whisk::datasheet::energies {library name cell slew} {
+    set entry [::whisk::char::cell $name]
+    set inputs [dict get $entry inputs]
+    lassign $::whisk::char::sample row
+    set result {}
+    foreach pin $inputs {
+        set group [::whisk::liberty::one $cell pin $pin]
+        if {[catch {::whisk::liberty::energies $group $inputs} found]} {
+            error "${library}__$name: $found"
+        }
+        set still [still [dict get $entry function] $inputs [dict get $entry outputs] $pin]
+        foreach vector [dict keys $found] {
+            if {$vector ni $still} {
+                set when [expr {[llength $vector] ? "when [::whisk::liberty::when $vector]" : "without when"}]
+                error "${library}__$name: pin $pin has internal_power $when, and only side vectors\
+                    that keep the output still may have one"
+            }
+        }
+        foreach vector $still {
+            set when [::whisk::liberty::when $vector]
+            if {![dict exists $found $vector]} {
+                error "${library}__$name: pin $pin has no internal_power when $when"
+            }
+            set energy [dict create pin $pin vector $vector]
+            foreach key {rise_power fall_power} {
+                set table [dict get $found $vector $key]
+                set index [dict get $table index_1]
+                if {[llength $index] <= $row} {
+                    error "${library}__$name: $key of $pin when $when has no entry $row"
+                }
+                if {[lindex $index $row] != $slew} {
+                    error "${library}__$name: $key of $pin when $when is at slew [lindex $index $row],\
+                        the arcs at $slew"
+                }
+                dict set energy $key [lindex [dict get $table values] $row]
+            }
+            lappend result $energy
+        }
+    }
+    return $result
 }
 
 # LEF AND TEMPLATE
@@ -372,6 +418,37 @@ proc ::whisk::datasheet::text {library name domain corners size} {
     }
     lappend lines {*}[tabulate "Input capacitance, from $everywhere" \
         [list pin corner "rise (fF)" "fall (fF)"] $rows]
+
+    # INPUT ENERGY
+    lappend lines {*}[heading "Input energy" -]
+    set rows {}
+    foreach energy [dict get $reference energies] {
+        foreach corner $corners {
+            set found {}
+            foreach own [dict get $corner figures energies] {
+                if {[dict get $own pin] eq [dict get $energy pin] && [dict get $own vector] eq [dict get $energy vector]} {
+                    set found $own
+                }
+            }
+            if {$found eq ""} {
+                error "${library}__$name: the input energies differ between corners"
+            }
+            lappend rows [list [dict get $energy pin] [words [dict get $energy vector]] [dict get $corner name] \
+                [figure [dict get $found rise_power]] [figure [dict get $found fall_power]]]
+        }
+    }
+    if {[llength $rows]} {
+        lappend lines "Input energy is the energy of an input edge that moves no output, drawn from\
+            the supplies less leakage, with the output at the grid's least load. It is given for\
+            each side vector under which the pin leaves the output still, at the stated input\
+            slew. Rise and fall name the input edge. A rising input returns charge to the supply\
+            through its gates' coupling, so its figure can be negative." ""
+        lappend lines {*}[tabulate "Input energy, from $everywhere" \
+            [list pin "side vector" corner "rise (fJ)" "fall (fJ)"] $rows]
+    } else {
+        lappend lines "Every edge of each input moves the output, so the Liberty carries the energy\
+            of an input edge in the arcs alone." ""
+    }
 
     # LEAKAGE
     lappend lines {*}[heading Leakage -]

@@ -81,6 +81,15 @@ proc ::whisk::liberty::lookup {indent name template slews loads rows scale} {
     return $lines
 }
 
+# A table over the input slew alone
+proc ::whisk::liberty::series {indent name template slews row scale} {
+    variable time
+    set pad [string repeat " " $indent]
+    return [list "$pad$name (\"$template\") \{" \
+        "$pad    index_1 (\"[list_text $slews $time]\");" \
+        "$pad    values (\"[list_text $row $scale]\");" "$pad\}"]
+}
+
 proc ::whisk::liberty::cell {library name tables} {
     variable time
     variable capacitance
@@ -130,13 +139,26 @@ proc ::whisk::liberty::cell {library name tables} {
     }
 
     # INPUTS
+    # An input edge that moves no output has a group of its own for each
+    # side vector, so a timer weights it by the probability of that state
+    # and does not count it again on the edges of the output's arcs.
     foreach pin [dict get $cell inputs] {
         set rise [expr {[dict get $tables pins $pin rise_capacitance] / $capacitance}]
         set fall [expr {[dict get $tables pins $pin fall_capacitance] / $capacitance}]
         lappend lines "        pin (\"$pin\") \{" \
             "            capacitance : [number [expr {($rise + $fall) / 2}]];" \
             "            direction : \"input\";" \
-            "            fall_capacitance : [number $fall];" \
+            "            fall_capacitance : [number $fall];"
+        foreach entry [dict get $tables input_power] {
+            if {[dict get $entry pin] ne $pin} {
+                continue
+            }
+            lappend lines "            internal_power () \{"
+            lappend lines {*}[series 16 fall_power power_5 $slews [dict get $entry fall_power] $energy]
+            lappend lines {*}[series 16 rise_power power_5 $slews [dict get $entry rise_power] $energy]
+            lappend lines "                when : \"[when [dict get $entry vector]]\";" "            \}"
+        }
+        lappend lines \
             "            max_transition : [number [expr {[lindex $slews end] / $time}]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";" \
@@ -236,6 +258,10 @@ proc ::whisk::liberty::write {library cornername names} {
         "        process : 1.0;" \
         "        temperature : $temp;" \
         "        tree_type : \"balanced_tree\";" \
+        "    \}" \
+        "    power_lut_template (\"power_5\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        index_1 (\"1, 2, 3, 4, 5\");" \
         "    \}" \
         "    power_lut_template (\"power_5x5\") \{" \
         "        variable_1 : \"input_transition_time\";" \
@@ -498,6 +524,63 @@ proc ::whisk::liberty::values {group} {
     }
     dict set result index_1 [lindex [dict get $result index_1] 0]
     dict set result index_2 [lindex [dict get $result index_2] 0]
+    return $result
+}
+
+# Index and values of a table over one index
+proc ::whisk::liberty::line {group} {
+    set type [dict get $group type]
+    if {[dict exists $group complex index_2]} {
+        error "$type has a second index"
+    }
+    set result {}
+    foreach key {index_1 values} {
+        if {![dict exists $group complex $key]} {
+            error "$type has no $key"
+        }
+        set arguments [lindex [dict get $group complex $key] 0]
+        if {[llength [dict get $group complex $key]] != 1 || [llength $arguments] != 1} {
+            error "$type $key is not one row"
+        }
+        set row [split [string map {" " ""} [lindex $arguments 0]] ,]
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "$type $key holds \"$value\""
+            }
+        }
+        dict set result $key $row
+    }
+    if {[llength [dict get $result values]] != [llength [dict get $result index_1]]} {
+        error "$type has [llength [dict get $result values]] values for\
+            [llength [dict get $result index_1]] index points"
+    }
+    return $result
+}
+
+# The internal_power groups of an input pin, each keyed by the vector of its
+# when over the other inputs, or by an empty vector where it has no when.
+# Each holds its rise_power and fall_power tables.
+proc ::whisk::liberty::energies {pin inputs} {
+    set name [lindex [dict get $pin name] 0]
+    set others [lsearch -all -inline -not -exact $inputs $name]
+    set result {}
+    foreach group [find $pin internal_power] {
+        set side {}
+        if {[dict exists $group attributes when]} {
+            if {[catch {vector [attribute $group when] $others} side]} {
+                error "pin $name: $side"
+            }
+        }
+        if {[dict exists $result $side]} {
+            error "pin $name: two internal_power groups [expr {[llength $side] ? "when [when $side]" : "without when"}]"
+        }
+        foreach key {rise_power fall_power} {
+            if {[catch {line [one $group $key]} table]} {
+                error "pin $name: $table"
+            }
+            dict set result $side $key $table
+        }
+    }
     return $result
 }
 

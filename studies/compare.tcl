@@ -154,7 +154,26 @@ proc ::whisk::compare::described {library name} {
     if {![dict size $leakage]} {
         error "$name has no leakage_power"
     }
-    return [dict create area [::whisk::liberty::attribute $cell area] leakage $leakage arcs [complete $name $arcs]]
+
+    # Input energies, keyed "PIN VECTOR"; the vector is empty for a group without when
+    set inputs [lmap pin [::whisk::liberty::find $cell pin] {
+        expr {[::whisk::liberty::attribute $pin direction] eq "input" ? [lindex [dict get $pin name] 0] : [continue]}
+    }]
+    set energies {}
+    foreach pin $inputs {
+        if {[catch {::whisk::liberty::energies [::whisk::liberty::one $cell pin $pin] $inputs} found]} {
+            error "$name: $found"
+        }
+        dict for {vector tables} $found {
+            dict for {figure table} $tables {
+                dict set energies [list $pin $vector] $figure [dict create \
+                    index_1 [lmap value [dict get $table index_1] {expr {$value * $time}}] \
+                    values [lmap value [dict get $table values] {expr {$value * [dict get $units energy]}}]]
+            }
+        }
+    }
+    return [dict create area [::whisk::liberty::attribute $cell area] leakage $leakage \
+        arcs [complete $name $arcs] inputs $energies]
 }
 
 # A cell from the table file that char/char.tcl run wrote
@@ -172,8 +191,15 @@ proc ::whisk::compare::measured {tables} {
                 index_2 [dict get $tables loads] values $rows]
         }
     }
+    set energies {}
+    foreach entry [dict get $tables input_power] {
+        foreach figure {rise_power fall_power} {
+            dict set energies [list [dict get $entry pin] [dict get $entry vector]] $figure \
+                [dict create index_1 [dict get $tables slews] values [dict get $entry $figure]]
+        }
+    }
     set name "[dict get $tables library]__[dict get $tables cell]"
-    return [dict create area "" leakage $leakage arcs [complete $name $arcs]]
+    return [dict create area "" leakage $leakage arcs [complete $name $arcs] inputs $energies]
 }
 
 # Width times height of a macro of a LEF file
@@ -260,6 +286,21 @@ proc ::whisk::compare::interpolate {table slew load} {
     return [expr {$upper + $down * ($lower - $upper)}]
 }
 
+# A table over the slew alone, at one of its index points and linearly between two
+proc ::whisk::compare::slew_entry {table slew} {
+    return [lindex [dict get $table values] [position [dict get $table index_1] $slew]]
+}
+
+proc ::whisk::compare::slew_interpolate {table slew} {
+    lassign [bracket [dict get $table index_1] $slew] low fraction
+    set near [lindex [dict get $table values] $low]
+    set far [lindex [dict get $table values] $low+1]
+    if {![string is double -strict $near] || ![string is double -strict $far]} {
+        error "the table has no entry at $low or after"
+    }
+    return [expr {$near + $fraction * ($far - $near)}]
+}
+
 # The stated point of our cell: the sample grid point of char/char.tcl, so
 # every table of the cell must share one grid
 proc ::whisk::compare::point {view} {
@@ -338,6 +379,44 @@ proc ::whisk::compare::cell {name corner ours peer kit} {
         }
     }
 
+    # The kit writes one group a pin, without when, which stands beside
+    # each of ours
+    set energies {}
+    dict for {key tables} [dict get $ours inputs] {
+        lassign $key pin vector
+        if {![dict exists $peer inputs $key]} {
+            error "$name at $corner: the peer has no input energy of $pin when [::whisk::liberty::when $vector]"
+        }
+        if {![dict exists $kit inputs [list $pin {}]]} {
+            error "$name at $corner: the kit has no input energy of $pin without when"
+        }
+        foreach figure {rise_power fall_power} {
+            set mine [slew_entry [dict get $tables $figure] $slew]
+            set theirs [slew_entry [dict get $peer inputs $key $figure] $slew]
+            set listed [slew_interpolate [dict get $kit inputs [list $pin {}] $figure] $slew]
+            lappend energies [dict create pin $pin vector $vector figure $figure \
+                ours $mine peer $theirs ratio [ratio $mine $theirs] kit $listed]
+        }
+    }
+    set pins [lsort -unique [lmap key [dict keys [dict get $ours inputs]] {lindex $key 0}]]
+    foreach side {peer kit} {
+        set extra {}
+        foreach key [dict keys [dict get [set $side] inputs]] {
+            lassign $key pin vector
+            if {$side eq "peer"} {
+                set known [dict exists $ours inputs $key]
+            } else {
+                set known [expr {$pin in $pins}]
+            }
+            if {!$known} {
+                lappend extra [string trim "$pin [expr {[llength $vector] ? "when [::whisk::liberty::when $vector]" : ""}]"]
+            }
+        }
+        if {[llength $extra]} {
+            error "$name at $corner: the $side has input energies that ours has not ([join $extra {, }])"
+        }
+    }
+
     set leakage {}
     foreach side {ours peer kit} {
         dict set leakage $side [extremes [states [dict get [set $side] leakage] $inputs "$side $name at $corner"]]
@@ -350,7 +429,7 @@ proc ::whisk::compare::cell {name corner ours peer kit} {
             ours [dict get $leakage ours $pick] peer [dict get $leakage peer $pick] \
             kit [dict get $leakage kit $pick] ratio [ratio $mine $theirs]]
     }
-    return [dict create point $point rows $rows leakage $picks]
+    return [dict create point $point rows $rows energies $energies leakage $picks]
 }
 
 # Every cell at every corner, from the files that make char and the peer
@@ -413,6 +492,10 @@ proc ::whisk::compare::far {ratio} {
 proc ::whisk::compare::arcname {key} {
     lassign $key pin output
     return "$pin to $output"
+}
+
+proc ::whisk::compare::inputname {row} {
+    return "[dict get $row pin] when [::whisk::liberty::when [dict get $row vector]]"
 }
 
 proc ::whisk::compare::write {names gathered} {
@@ -482,14 +565,21 @@ proc ::whisk::compare::write {names gathered} {
         transitions from 20 to 80%, in ps." \
         "- Energies are rise_power and fall_power of the arc, in fJ. On our bench they are\
         the energy drawn from VPWR and VPB in the half cycle of that output edge, less leakage,\
-        and less C x VDD^2 of the load on the rising edge. The kit's input pins carry\
-        internal_power tables of their own, which are not added here. A falling output draws\
+        and less C x VDD^2 of the load on the rising edge. A falling output draws\
         a fraction of a femtojoule, and the figure goes negative where the input's coupling\
         returns charge to the supply, so a ratio of two such figures can lie far from 1 while\
         the two differ by little." \
         "- An arc whose pin moves the output under several side vectors holds the greatest\
         figure over them on our bench. The kit's Liberty has one table for such an arc and\
         does not name its vector." \
+        "- Input energy is the rise_power and fall_power of an input pin's internal_power,\
+        in fJ, named by the input edge. It is the energy of an input edge that moves no\
+        output, on our bench drawn from VPWR and VPB in that edge's half cycle less leakage,\
+        with the output at the least load of our grid. Ours and the peer give one group for\
+        each side vector under which the pin leaves the output still, named by its when, and\
+        are read at the stated slew. The kit's Liberty writes one group a pin, without when,\
+        so its one figure stands beside each of ours, interpolated linearly in slew. A pin\
+        whose every edge moves the output has no input energy of its own on either side." \
         "- Leakage is the power of the worst and of the least input vector, in pW, each side\
         picking its own vectors. On our bench it is VDD times the current from VPWR, VPB and\
         the inputs held high." \
@@ -533,6 +623,25 @@ proc ::whisk::compare::write {names gathered} {
                     set against [expr {[dict get $row ours] / [dict get $row kit]}]
                     if {[far $against]} {
                         lappend kitfar [list $against $key]
+                    }
+                }
+            }
+            foreach row [dict get $entry energies] {
+                set label [inputname $row]
+                if {[far [dict get $row ratio]]} {
+                    if {max(abs([dict get $row ours]), abs([dict get $row peer])) < 1e-15} {
+                        incr small
+                        set apart [expr {max($apart, abs([dict get $row ours] - [dict get $row peer]))}]
+                    }
+                    lappend distant [list $name $corner $label [dict get $row figure] \
+                        [shown [dict get $row ours] 1e15] [shown [dict get $row peer] 1e15] \
+                        [format %.3f [dict get $row ratio]]]
+                }
+                incr total
+                if {[dict get $row kit] != 0} {
+                    set against [expr {[dict get $row ours] / [dict get $row kit]}]
+                    if {[far $against]} {
+                        lappend kitfar [list $against "$name $corner $label [dict get $row figure]"]
                     }
                 }
             }
@@ -584,9 +693,16 @@ proc ::whisk::compare::write {names gathered} {
         set heading "$name against ${kit}__[peer $name]"
         lappend lines $heading [string repeat - [string length $heading]] ""
         set body {}
+        set inputs {}
         set leakage {}
         foreach corner [dict keys $corners] {
             set entry [dict get $gathered cells $name $corner]
+            foreach row [dict get $entry energies] {
+                lappend inputs [list $corner [dict get $row pin] [::whisk::liberty::when [dict get $row vector]] \
+                    [dict get $row figure] [shown [dict get $row ours] 1e15] [shown [dict get $row peer] 1e15] \
+                    [format %.3f [dict get $row ratio]] [shown [dict get $row kit] 1e15] \
+                    [quotient [dict get $row ours] [dict get $row kit]]]
+            }
             foreach row [dict get $entry rows] {
                 set scale [dict get $scales [dict get $row figure]]
                 lappend body [list $corner [arcname [dict get $row arc]] [dict get $row figure] \
@@ -605,10 +721,17 @@ proc ::whisk::compare::write {names gathered} {
                 lappend leakage $cells
             }
         }
-        set inputs [join [dict get [::whisk::char::cell $name] inputs] ""]
         lappend lines [::whisk::drive::table_text \
-                {corner arc figure ours peer ours/peer kit ours/kit} $body] "" \
-            "Leakage in pW, each with its input vector ($inputs)." "" \
+                {corner arc figure ours peer ours/peer kit ours/kit} $body] ""
+        if {[llength $inputs]} {
+            lappend lines "Input energy in fJ at the stated slew, each under the side vector of its when." "" \
+                [::whisk::drive::table_text {corner pin when figure ours peer ours/peer kit ours/kit} $inputs] ""
+        } else {
+            lappend lines "Every edge of each input moves the output, so no input pin has an energy of\
+                its own, here or in the kit's Liberty." ""
+        }
+        set pins [join [dict get [::whisk::char::cell $name] inputs] ""]
+        lappend lines "Leakage in pW, each with its input vector ($pins)." "" \
             [::whisk::drive::table_text \
                 {corner pick ours vector peer vector kit vector ours/peer ours/kit} $leakage] ""
     }
@@ -644,6 +767,29 @@ proc ::whisk::compare::pick {ourpath ourcell otherpath othercell how} {
                 set value [interpolate $table $slew $load]
             }
             lappend lines "$key $figure [exact [dict get $tables $figure] $slew $load] $value"
+        }
+    }
+
+    # Input energies at the stated slew, against the other's group of the
+    # same when or, failing that, its group without when
+    dict for {key tables} [dict get $ours inputs] {
+        lassign $key pin vector
+        if {[dict exists $other inputs $key]} {
+            set theirs [dict get $other inputs $key]
+        } elseif {[dict exists $other inputs [list $pin {}]]} {
+            set theirs [dict get $other inputs [list $pin {}]]
+        } else {
+            error "$othercell has no input energy of $pin"
+        }
+        foreach figure {rise_power fall_power} {
+            set table [dict get $theirs $figure]
+            if {$how eq "point"} {
+                set value [slew_entry $table $slew]
+            } else {
+                set value [slew_interpolate $table $slew]
+            }
+            lappend lines "$pin when:[::whisk::liberty::when $vector] $figure\
+                [slew_entry [dict get $tables $figure] $slew] $value"
         }
     }
     return [join $lines \n]

@@ -73,4 +73,79 @@ test charhand-gmin {inv_1 leakage moves less than 5% when gmin drops to 1e-16} -
         [format "%.4g %.4g %.4g" $floor $lower $liberty]
 } -match glob -result {1 1 *}
 
+# INPUT ENERGY
+
+# A of nand2_1 rising with B low at tt, from a plain transient of the
+# extracted netlist alone. The supply charge is integrated from the edge's
+# start for 5 ns, less the leakage of A high and B low read from an
+# operating point of a second instance. The internal node between the
+# n-devices charges through A's device and creeps on by subthreshold
+# conduction for microseconds, so the supply current is still about 5 nA
+# at the window's end. The bench stops its half cycle after a few hundred
+# picoseconds and books the current there as leakage, which makes its
+# figure about 6% more negative than this one (-3.31 against -3.52 fJ at
+# 35 ps). The window of 0.8 to 1.25 times the Liberty's entry passes that
+# with room, while an entry twice or half as large reads 0.47 or 1.9, and
+# the fall edge's +4.30 fJ reads -0.77.
+set still {0.8 1.25}
+set window 5e-9
+
+proc edge {slew} {
+    global window
+    set subckt whisk_sc8t__nand2_1
+    set path [::whisk::char::netlist whisk_sc8t nand2_1]
+    set corner [::whisk::char::corner tt]
+    set vdd [dict get $corner vdd]
+    set ports [::whisk::spice::ports $path $subckt]
+    set pins {A B VGND VNB VPB VPWR Y}
+    set start 100e-12
+    set deck [join [list \
+        "* nand2_1 A rising with B low, tt" \
+        ".lib [::whisk::devices::library] [dict get $corner process]" \
+        ".include $path" \
+        ".option gmin=1e-15" \
+        ".temp [dict get $corner temp]" \
+        "Vpwr pwr 0 $vdd" \
+        "Vheld held 0 $vdd" \
+        "Vhigh high 0 $vdd" \
+        "Va a 0 pwl(0 0 $start 0 [expr {$start + $slew / 0.6}] $vdd)" \
+        "Xd [::whisk::spice::nodes $subckt $ports $pins {A a B 0 VGND 0 VNB 0 VPB pwr VPWR pwr Y y}] $subckt" \
+        "Cy y 0 $::whisk::char::lightest" \
+        "Xh [::whisk::spice::nodes $subckt $ports $pins {A high B 0 VGND 0 VNB 0 VPB held VPWR held Y z}] $subckt" \
+        "Cz z 0 $::whisk::char::lightest" \
+        ".control" "op" "let leakage = i(vheld)" "print leakage" \
+        "tran 1e-12 [expr {$start + $window + 100e-12}] 0 1e-12" \
+        "meas tran charge integ i(vpwr) from=$start to=[expr {$start + $window}]" \
+        "meas tran level find v(y) at=[expr {$start + $window}]" \
+        ".endc" ".end"] \n]
+    lassign [::whisk::spice::simulate [file join $::scratch still] $deck 300] output reason
+    set values [::whisk::spice::parse $output {leakage charge level} $reason]
+    if {[dict get $values level] < 0.99 * $vdd} {
+        error "Y is at [dict get $values level] V at the end, not high"
+    }
+    return [expr {-$vdd * ([dict get $values charge] - [dict get $values leakage] * $window)}]
+}
+
+test charhand-still "A of nand2_1 rising with B low at tt lies within $still times the Liberty's entry" -body {
+    set pin [::whisk::liberty::one [ours nand2_1] pin A]
+    set found [::whisk::liberty::energies $pin {A B}]
+    if {[dict keys $found] ne {{B 0}}} {
+        error "pin A has internal_power [dict keys $found], not one group when !B"
+    }
+    set rise [dict get $found {B 0} rise_power]
+    set fall [dict get $found {B 0} fall_power]
+    set slew [expr {[lindex [dict get $rise index_1] 1] * 1e-9}]
+    set entry [expr {[lindex [dict get $rise values] 1] * 1e-12}]
+    set other [expr {[lindex [dict get $fall values] 1] * 1e-12}]
+    set hand [edge $slew]
+    set ratio [expr {$hand / $entry}]
+    puts [format "charhand: nand2_1 A rising, B low, tt, %.4g ps: hand %.3f fJ, Liberty %.3f fJ (%.3f),\
+        against the fall edge %.3f" [expr {$slew * 1e12}] [expr {$hand * 1e15}] [expr {$entry * 1e15}] \
+        $ratio [expr {$hand / $other}]]
+    lassign $still low high
+    list [expr {$ratio >= $low && $ratio <= $high ? "within" : [format %.3f $ratio]}] \
+        [expr {2 * $ratio < $low || 2 * $ratio > $high}] [expr {$ratio / 2 < $low || $ratio / 2 > $high}] \
+        [expr {$hand / $other < $low || $hand / $other > $high}]
+} -result {within 1 1 1}
+
 cleanupTests

@@ -72,6 +72,23 @@ test compare-interpolate-short {an index of one point is refused} -body {
     ::whisk::compare::interpolate {index_1 {1e-11} index_2 {1e-15 2e-15} values {{1 2}}} 1e-11 1e-15
 } -returnCodes error -result {an index of 1 points cannot be interpolated}
 
+# A table over the slew alone
+set series {index_1 {1e-11 3e-11 9e-11} values {10 20 40}}
+
+test compare-slew-entry {a point of a table over the slew is found by value} -body {
+    list [::whisk::compare::slew_entry $series 3e-11] [::whisk::compare::slew_entry $series 9.00000001e-11] \
+        [catch {::whisk::compare::slew_entry $series 5e-11}]
+} -result {20 40 1}
+
+test compare-slew-interpolate {a table over the slew is interpolated linearly} -body {
+    lmap slew {1e-11 2e-11 6e-11 9e-11} {format %.6g [::whisk::compare::slew_interpolate $series $slew]}
+} -result {10 15 30 40}
+
+test compare-slew-interpolate-past {a slew 1% past the index is refused} -body {
+    list [catch {::whisk::compare::slew_interpolate $series 0.99e-11} message] $message \
+        [catch {::whisk::compare::slew_interpolate $series 9.09e-11}]
+} -result {1 {9.9e-12 lies outside the index (1e-11 3e-11 9e-11)} 1}
+
 test compare-point {the stated point is the second slew and load of our grid} -body {
     ::whisk::compare::point [view ours.lib whisk_sc8t__inv_1]
 } -result {3.500000000000001e-11 2e-15}
@@ -139,6 +156,64 @@ test compare-cell-extra {a kit cell with an arc that ours has not is refused} -b
         [view late.lib sky130_fd_sc_hd__inv_1] $kit
 } -returnCodes error -result {inv_1 at tt: the kit has arcs that ours has not ({B Y})}
 
+# Views of inv_1 with input energies set, ours and the peer's by the side
+# vector and the kit's without one
+proc energized {} {
+    set ours [view ours.lib whisk_sc8t__inv_1]
+    set peer [view late.lib sky130_fd_sc_hd__inv_1]
+    set kit [view coarse.lib sky130_fd_sc_hd__inv_1]
+    set slews {1e-11 3.5e-11 1.225e-10}
+    dict set ours inputs [dict create {A {B 0}} [dict create \
+        rise_power [dict create index_1 $slews values {-3e-15 -3.1e-15 -3.2e-15}] \
+        fall_power [dict create index_1 $slews values {4e-15 4.1e-15 4.2e-15}]]]
+    dict set peer inputs [dict create {A {B 0}} [dict create \
+        rise_power [dict create index_1 $slews values {-2e-15 -2.5e-15 -2.6e-15}] \
+        fall_power [dict create index_1 $slews values {5e-15 5.1e-15 5.2e-15}]]]
+    dict set kit inputs [dict create {A {}} [dict create \
+        rise_power [dict create index_1 {1e-11 6e-11} values {-4e-15 -5e-15}] \
+        fall_power [dict create index_1 {1e-11 6e-11} values {6e-15 8e-15}]]]
+    return [list $ours $peer $kit]
+}
+
+test compare-cell-inputs {input energies: ours and the peer's by when, the kit's one group interpolated} -body {
+    lassign [energized] ours peer kit
+    set result [::whisk::compare::cell inv_1 tt $ours $peer $kit]
+    lmap row [dict get $result energies] {
+        list [dict get $row pin] [dict get $row vector] [dict get $row figure] [dict get $row ours] \
+            [dict get $row peer] [format %.4f [dict get $row ratio]] [format %.4g [dict get $row kit]]
+    }
+} -result {{A {B 0} rise_power -3.1e-15 -2.5e-15 1.2400 -4.5e-15} {A {B 0} fall_power 4.1e-15 5.1e-15 0.8039 7e-15}}
+
+foreach {name script message} {
+    peer-missing {dict set peer inputs {}}
+        {inv_1 at tt: the peer has no input energy of A when !B}
+    peer-other {dict set peer inputs [dict create {A {B 1}} [dict get $peer inputs {A {B 0}}]]}
+        {inv_1 at tt: the peer has no input energy of A when !B}
+    peer-extra {dict set peer inputs {A {B 1}} [dict get $peer inputs {A {B 0}}]}
+        {inv_1 at tt: the peer has input energies that ours has not (A when B)}
+    kit-missing {dict set kit inputs {}}
+        {inv_1 at tt: the kit has no input energy of A without when}
+    kit-extra {dict set kit inputs {C {}} [dict get $kit inputs {A {}}]}
+        {inv_1 at tt: the kit has input energies that ours has not (C)}
+} {
+    test compare-cell-inputs-$name "input energies that do not pair fail ($name)" -body {
+        lassign [energized] ours peer kit
+        eval $script
+        ::whisk::compare::cell inv_1 tt $ours $peer $kit
+    } -returnCodes error -result $message
+}
+
+test compare-described-inputs {input energies are read from our Liberty by when and from the kit's without} -body {
+    set ours [::whisk::liberty::excerpt [file join $root libs whisk_sc8t lib whisk_sc8t__tt_025C_1v80.lib] \
+        whisk_sc8t__nand2_1]
+    set kit [::whisk::liberty::excerpt [::whisk::compare::kitlib tt] sky130_fd_sc_hd__nand2_1]
+    set mine [dict get [::whisk::compare::described $ours whisk_sc8t__nand2_1] inputs]
+    set theirs [dict get [::whisk::compare::described $kit sky130_fd_sc_hd__nand2_1] inputs]
+    list [dict keys $mine] [llength [dict get $mine {A {B 0}} rise_power values]] [dict keys $theirs] \
+        [format %.5g [lindex [dict get $theirs {A {}} rise_power values] 0]] \
+        [format %.5g [lindex [dict get $theirs {A {}} rise_power index_1] 0]]
+} -result {{{A {B 0}} {B {A 0}}} 5 {{A {}} {B {}}} -3.8955e-15 1e-11}
+
 proc without {pattern} {
     set text [::whisk::table::contents [file join $::cases late.lib]]
     if {![regsub $pattern $text {} text]} {
@@ -156,14 +231,17 @@ test compare-cell-power {an arc without internal_power is refused} -body {
 } -returnCodes error -result {sky130_fd_sc_hd__inv_1: the arc A Y has no rise_power table}
 
 test compare-measured {a table file reads as a view on its own grid} -body {
-    set view [::whisk::compare::measured {library sky130_fd_sc_hd cell inv_1
+    set view [::whisk::compare::measured {library sky130_fd_sc_hd cell nand2_1
         slews {1e-11 3.5e-11} loads {5e-16 2e-15}
-        leakage {{{A 0} 1e-13} {{A 1} 2e-12}}
+        leakage {{{A 0 B 0} 1e-13} {{A 0 B 1} 2e-12} {{A 1 B 0} 3e-12} {{A 1 B 1} 4e-12}}
         arcs {{pin A output Y tables {cell_rise {{1 2} {3 4}} cell_fall {{1 2} {3 4}}
             rise_transition {{1 2} {3 4}} fall_transition {{1 2} {3 4}}
-            rise_power {{1 2} {3 4}} fall_power {{1 2} {3 4}}}}}}]
-    list [dict get $view leakage] [::whisk::compare::exact [dict get $view arcs {A Y} cell_fall] 3.5e-11 5e-16]
-} -result {{!A 1e-13 A 2e-12} 3}
+            rise_power {{1 2} {3 4}} fall_power {{1 2} {3 4}}}}}
+        input_power {{pin A vector {B 0} rise_power {5 6} fall_power {7 8}}
+            {pin B vector {A 0} rise_power {9 10} fall_power {11 12}}}}]
+    list [dict get $view leakage] [::whisk::compare::exact [dict get $view arcs {A Y} cell_fall] 3.5e-11 5e-16] \
+        [dict keys [dict get $view inputs]] [::whisk::compare::slew_entry [dict get $view inputs {B {A 0}} fall_power] 3.5e-11]
+} -result {{!A&!B 1e-13 !A&B 2e-12 A&!B 3e-12 A&B 4e-12} 3 {{A {B 0}} {B {A 0}}} 12}
 
 test compare-ratio-zero {a zero divisor fails} -body {
     ::whisk::compare::ratio 1e-12 0.0

@@ -226,4 +226,29 @@ test comparehand-delay {A1 to Y of the kit's a21oi_1 from its own deck lies with
     set result
 } -result {1 1 1 1}
 
+# INPUT ENERGY
+
+test comparehand-energy {the input energies of nand2_1 at tt in the report are the table files' entries at its slew} -body {
+    set point [one [rows Point {cell}] cell nand2_1 corner tt]
+    set entries [rows "nand2_1 against sky130_fd_sc_hd__nand2_1" {corner pin when}]
+    set result {}
+    foreach {library name column} {whisk_sc8t nand2_1 ours sky130_fd_sc_hd nand2_1 peer} {
+        set tables [::whisk::char::load $library $name tt]
+        set row [lindex [dict get $tables sample] 0]
+        set slew [lindex [dict get $tables slews] $row]
+        if {abs([dict get $point "slew (ps)"] * 1e-12 / $slew - 1) > 1e-3} {
+            error "the report's slew is [dict get $point "slew (ps)"] ps, the table file's $slew s"
+        }
+        foreach entry [dict get $tables input_power] {
+            set when [::whisk::liberty::when [dict get $entry vector]]
+            foreach figure {rise_power fall_power} {
+                set reported [dict get [one $entries corner tt pin [dict get $entry pin] when $when figure $figure] $column]
+                set value [lindex [dict get $entry $figure] $row]
+                lappend result [expr {abs($reported * 1e-15 / $value - 1) <= 1e-3 ? "equal" : "$reported fJ, $value J"}]
+            }
+        }
+    }
+    set result
+} -result {equal equal equal equal equal equal equal equal}
+
 cleanupTests

@@ -5,8 +5,8 @@ import subprocess
 import pytest
 from liberty.parser import LibertyParserError
 
-from test_liberty import (ENTRY, ROOT, arcs, cell_of, kit_liberty, lookup, name_of,
-                          read_kit, read_liberty, text_of)
+from test_liberty import (ENTRY, ROOT, arcs, attribute, cell_of, kit_liberty, lookup, name_of,
+                          our_liberty, read_kit, read_liberty, rows, text_of)
 
 CASES = ROOT / "tests" / "cases" / "compare"
 OURS = (CASES / "ours.lib", "whisk_sc8t__inv_1")
@@ -26,15 +26,15 @@ INDEX_SCALES = (1e-9, 1e-12)
 RELATIVE = 1e-9
 
 
-def pick(other, cell, how):
+def pick(other, cell, how, ours=OURS):
     result = subprocess.run(
-        ["tclsh", "studies/compare.tcl", "pick", str(OURS[0]), OURS[1], str(other), cell, how],
+        ["tclsh", "studies/compare.tcl", "pick", str(ours[0]), ours[1], str(other), cell, how],
         cwd=ROOT, capture_output=True, text=True)
     return result
 
 
-def picked(other, cell, how):
-    result = pick(other, cell, how)
+def picked(other, cell, how, ours=OURS):
+    result = pick(other, cell, how, ours)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.split("\n")
     label, slew, load = lines[0].split()
@@ -48,7 +48,8 @@ def picked(other, cell, how):
     return (float(slew), float(load)), figures
 
 
-# Every table of the cell in SI units, read by liberty-parser
+# Every table of the cell in SI units, read by liberty-parser. An input
+# pin's energy is keyed by its when as pick prints it.
 def tables(cell):
     found = {}
     for (related, output), timing in arcs(cell).items():
@@ -56,10 +57,31 @@ def tables(cell):
             found[(related, output, key)] = scaled(lookup(timing, key), key)
     for pin in cell.get_groups("pin"):
         for power in pin.get_groups("internal_power"):
+            if text_of(attribute(pin, "direction")) == "input":
+                when = text_of(power["when"]) if "when" in power else ""
+                for key in ("rise_power", "fall_power"):
+                    found[(name_of(pin), f"when:{when}", key)] = series(power, key)
+                continue
             related = text_of(power["related_pin"])
             for key in ("rise_power", "fall_power"):
                 found[(related, name_of(pin), key)] = scaled(lookup(power, key), key)
     return found
+
+
+def series(power, key):
+    groups = power.get_groups(key)
+    assert len(groups) == 1, key
+    slews, = rows(groups[0], "index_1")
+    values, = rows(groups[0], "values")
+    assert len(slews) == len(values), key
+    return [slew * INDEX_SCALES[0] for slew in slews], [value * SCALES[key] for value in values]
+
+
+def linear(table, slew):
+    slews, values = table
+    low = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    fraction = (slew - slews[low]) / (slews[low + 1] - slews[low])
+    return values[low] + fraction * (values[low + 1] - values[low])
 
 
 def scaled(table, key):
@@ -143,6 +165,25 @@ def test_interpolation_in_the_kit():
     assert sorted(figures) == sorted(kit)
     for key, (_, other) in figures.items():
         assert math.isclose(other, bilinear(kit[key], *point), rel_tol=1e-6), key
+
+
+# Our input energies lie by when on our grid, and the kit's one group a
+# pin without when is interpolated linearly in slew beside each of them
+@pytest.mark.parametrize("name, peer", [("nand2_1", "nand2_1"), ("aoi21_1", "a21oi_1")])
+def test_input_energy_in_the_kit(name, peer):
+    ours = (our_liberty(TYPICAL), f"whisk_sc8t__{name}")
+    other = f"sky130_fd_sc_hd__{peer}"
+    point, figures = picked(kit_liberty(TYPICAL), other, "interpolate", ours)
+    mine = tables(cell_of(read_liberty(ours[0]), ours[1]))
+    kit = tables(cell_of(read_kit(kit_liberty(TYPICAL), (other,)), other))
+    energies = {key: value for key, value in figures.items() if key[1].startswith("when:")}
+    assert sorted(energies) == sorted(key for key in mine if key[1].startswith("when:"))
+    assert energies
+    for (pin, when, figure), (value, other_value) in energies.items():
+        slews, values = mine[(pin, when, figure)]
+        assert math.isclose(value, values[index_of(slews, point[0])], rel_tol=RELATIVE)
+        assert math.isclose(other_value, linear(kit[(pin, "when:", figure)], point[0]), rel_tol=1e-6)
+        assert when != "when:"
 
 
 def test_point_past_the_index_fails():

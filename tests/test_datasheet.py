@@ -5,7 +5,7 @@ import pytest
 
 from test_liberty import (CORNERS, ENTRY, LIBRARY, ROOT, SITE, TABLES, VIEWS, Function,
                           LibertyError, arcs, attribute, cell_of, lookup, name_of, number, pins,
-                          read_lef, read_liberty, static_cells, text_of, truth_table)
+                          read_lef, read_liberty, rows, static_cells, text_of, truth_table)
 
 DATASHEETS = VIEWS / "doc" / "static"
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -269,6 +269,50 @@ def check_capacitance(sheet, name, errors):
         errors.append(f"input capacitance of {sorted(listed)}, Liberty {sorted(expected)}")
 
 
+def input_energies(cell):
+    found = {}
+    row, _ = ENTRY
+    for pin_name, pin in pins(cell, "input").items():
+        for group in pin.get_groups("internal_power"):
+            terms = text_of(attribute(group, "when")).replace(" ", "").split("&")
+            vector = " ".join(sorted(f"{term.lstrip('!')}={0 if term.startswith('!') else 1}"
+                                     for term in terms))
+            entries = {}
+            for key in ("rise_power", "fall_power"):
+                table, = group.get_groups(key)
+                entries[key] = rows(table, "values")[0][row]
+            found[(pin_name, vector)] = entries
+    return found
+
+
+def check_input_energy(sheet, name, errors):
+    libraries = sources(table(sheet, "Stated point"))
+    expected = {corner: input_energies(liberty_cell(path, name)) for corner, path in libraries.items()}
+    entries = [entry for entry in sheet["tables"] if entry["caption"].startswith("Input energy")]
+    if not any(expected.values()):
+        if entries:
+            errors.append("an input energy table, and the Liberty has no input energy")
+        return
+    entry = table(sheet, "Input energy")
+    if sources(entry) != libraries:
+        errors.append(f'{entry["caption"]}: does not name the Liberty of every corner')
+    listed = {}
+    for row in entry["rows"]:
+        vector = " ".join(sorted(row["side vector"].split()))
+        listed[(row["pin"], vector, row["corner"])] = row
+    wanted = {(pin, vector, corner) for corner, found in expected.items() for pin, vector in found}
+    if set(listed) != wanted:
+        errors.append(f"input energies of {sorted(listed)}, Liberty {sorted(wanted)}")
+    for (pin, vector, corner), row in listed.items():
+        reference = expected.get(corner, {}).get((pin, vector))
+        if reference is None:
+            continue
+        for column, key in (("rise (fJ)", "rise_power"), ("fall (fJ)", "fall_power")):
+            if not agrees(row[column], reference[key], entry["caption"]):
+                errors.append(f"{pin} with {vector} {column} at {corner}: {row[column]}, "
+                              f"Liberty {reference[key]} pJ")
+
+
 def check_leakage(sheet, name, errors):
     entry = table(sheet, "Leakage")
     libraries = sources(entry)
@@ -298,6 +342,7 @@ def mismatches(sheet, name):
     for corner, path in corners.items():
         check_arcs(sheet, name, corner, path, errors)
     check_capacitance(sheet, name, errors)
+    check_input_energy(sheet, name, errors)
     check_leakage(sheet, name, errors)
     return errors
 
@@ -340,6 +385,26 @@ def test_wrong_figure_is_caught():
     row = table(sheet, "Arcs at tt ")["rows"][0]
     row["delay rise (ps)"] = f'{float(row["delay rise (ps)"]) * 1.01:.2f}'
     assert any("delay rise" in error for error in mismatches(sheet, name))
+
+
+def test_wrong_input_energy_is_caught():
+    name = f"{LIBRARY}__nand2_1"
+    sheet = read_datasheet(datasheet_path(name))
+    row = table(sheet, "Input energy")["rows"][0]
+    row["rise (fJ)"], row["fall (fJ)"] = row["fall (fJ)"], row["rise (fJ)"]
+    errors = mismatches(sheet, name)
+    assert any("rise (fJ)" in error for error in errors)
+    assert any("fall (fJ)" in error for error in errors)
+
+
+def test_missing_input_energy_is_caught():
+    name = f"{LIBRARY}__nand2_1"
+    sheet = read_datasheet(datasheet_path(name))
+    table(sheet, "Input energy")["rows"].pop()
+    assert any(error.startswith("input energies of") for error in mismatches(sheet, name))
+    sheet["tables"] = [entry for entry in sheet["tables"] if not entry["caption"].startswith("Input energy")]
+    with pytest.raises(DatasheetError, match="Input energy"):
+        mismatches(sheet, name)
 
 
 def test_wrong_point_is_caught():

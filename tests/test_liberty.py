@@ -593,6 +593,130 @@ def test_max_transition_is_last_slew(corner, name):
             assert math.isclose(limit, slews[-1]), f"{related} to {output} {key}"
 
 
+# INPUT ENERGY
+
+# Every assignment of the other inputs under which the pin moves no output
+def still_vectors(entry, pin):
+    functions = table_functions(entry)
+    others = [other for other in entry["inputs"] if other != pin]
+    found = []
+    for vector in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, vector))
+        if all(function({**values, pin: False}) == function({**values, pin: True})
+               for function in functions.values()):
+            found.append(values)
+    return found
+
+
+def when_vector(text, pins):
+    vector = {}
+    for term in text.replace(" ", "").split("&"):
+        match = re.fullmatch(r"(!?)([A-Za-z_]\w*)", term)
+        if match is None or match[2] not in pins or match[2] in vector:
+            raise LibertyError(f'when "{text}": cannot read "{term}"')
+        vector[match[2]] = 0 if match[1] else 1
+    if sorted(vector) != sorted(pins):
+        raise LibertyError(f'when "{text}" does not name each of {pins}')
+    return vector
+
+
+def input_power_mismatches(cell):
+    entry = table_entry(name_of(cell))
+    grids = {tuple(lookup(timing, "cell_rise")[0]) for timing in arcs(cell).values()}
+    if len(grids) != 1:
+        raise LibertyError(f"{name_of(cell)}: the arcs lie on {len(grids)} slew grids")
+    slews = list(grids.pop())
+    errors = []
+    for pin_name, pin in pins(cell, "input").items():
+        others = [other for other in entry["inputs"] if other != pin_name]
+        found = []
+        for group in pin.get_groups("internal_power"):
+            if "when" not in group:
+                errors.append(f"{pin_name}: internal_power without when")
+                continue
+            found.append(when_vector(text_of(group["when"]), others))
+            for key in ("rise_power", "fall_power"):
+                tables = group.get_groups(key)
+                if len(tables) != 1:
+                    errors.append(f"{pin_name} when {text_of(group['when'])}: {len(tables)} {key} tables")
+                    continue
+                index, = rows(tables[0], "index_1")
+                values, = rows(tables[0], "values")
+                if len(values) != len(slews) or not all(
+                        math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index, slews)):
+                    errors.append(f"{pin_name} when {text_of(group['when'])}: {key} at {index}, "
+                                  f"arcs at {slews}")
+        expected = still_vectors(entry, pin_name)
+        key = lambda vector: sorted(vector.items())
+        if sorted(found, key=key) != sorted(expected, key=key):
+            errors.append(f"{pin_name}: internal_power when {found}, still vectors {expected}")
+    return errors
+
+
+# Each input pin has one internal_power group for every side vector under
+# which it moves no output, and a pin whose every edge moves an output has none
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", static_cells())
+def test_input_pins_have_internal_power(corner, name):
+    assert input_power_mismatches(cell_of(read_liberty(our_liberty(corner)), name)) == []
+
+
+def test_still_vectors():
+    assert still_vectors(table_entry("inv_1"), "A") == []
+    assert still_vectors(table_entry("nand2_1"), "A") == [{"B": 0}]
+    assert still_vectors(table_entry("aoi21_1"), "B1") == [{"A1": 1, "A2": 1}]
+    assert len(still_vectors(table_entry("aoi21_1"), "A1")) == 3
+
+
+# Our typical Liberty with one pattern replaced inside one cell's group
+def altered(pattern, replacement, name):
+    path = our_liberty(TYPICAL)
+    text = path.read_text()
+    group = cut_cell(text, name, path)
+    changed, count = re.subn(pattern, replacement, group, count=1)
+    assert count == 1, pattern
+    return cell_of(parse(text.replace(group, changed), "altered"), name)
+
+
+INPUT_POWER = r'internal_power \(\) \{\s*fall_power \("power_5"\) \{[^}]*\}\s*rise_power \("power_5"\) \{[^}]*\}\s*'
+
+
+def test_missing_input_power_fails():
+    cell = altered(INPUT_POWER + r'when : "!A";\s*\}', "", f"{LIBRARY}__nand2_1")
+    assert any(error.startswith("B: internal_power when []") for error in input_power_mismatches(cell))
+
+
+def test_input_power_of_a_moving_vector_fails():
+    cell = altered(r'when : "!A";', 'when : "A";', f"{LIBRARY}__nand2_1")
+    assert any(error.startswith("B: internal_power when [{'A': 1}]")
+               for error in input_power_mismatches(cell))
+
+
+def test_input_power_without_when_fails():
+    cell = altered(r'when : "!A";', "", f"{LIBRARY}__nand2_1")
+    assert "B: internal_power without when" in input_power_mismatches(cell)
+
+
+def test_input_power_on_inv_fails():
+    cell = altered(r'(cell \("whisk_sc8t__inv_1"\) \{(?:.|\n)*?direction : "input";\n)',
+                   r'\1            internal_power () { fall_power ("power_5") { index_1 ("0.01"); '
+                   r'values ("0.1"); } rise_power ("power_5") { index_1 ("0.01"); values ("0.1"); } }\n',
+                   f"{LIBRARY}__inv_1")
+    assert "A: internal_power without when" in input_power_mismatches(cell)
+
+
+def test_garbled_input_power_fails():
+    with pytest.raises(LibertyParserError):
+        altered(r'(rise_power \("power_5"\) \{[^}]*)\}', r'\1', f"{LIBRARY}__nand2_1")
+    cell = altered(r'(fall_power \("power_5"\) \{\s*index_1 \("[^"]*"\);\s*values \(")[^"]*', r'\g<1>0.1, 0.2',
+                   f"{LIBRARY}__nand2_1")
+    assert any("fall_power at" in error for error in input_power_mismatches(cell))
+    with pytest.raises(ValueError):
+        cell = altered(r'(rise_power \("power_5"\) \{\s*index_1 \("[^"]*"\);\s*values \(")-', r'\1x',
+                       f"{LIBRARY}__nand2_1")
+        input_power_mismatches(cell)
+
+
 # VERILOG MODELS
 
 @pytest.mark.parametrize("name", static_cells())

@@ -1,8 +1,8 @@
 namespace eval ::whisk::table {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits [file join $root signoff static.limits.toml]
-    namespace export table entry expression evaluate assignments vectors code words contents corners \
-        worst extremes relative
+    namespace export table entry expression evaluate assignments vectors still code words contents \
+        corners worst extremes relative
 }
 
 # CELL TABLE
@@ -87,6 +87,23 @@ proc ::whisk::table::vectors {function inputs output pin} {
         set low [evaluate $expression [dict merge $vector [list $pin 0]]]
         set high [evaluate $expression [dict merge $vector [list $pin 1]]]
         if {$low != $high} {
+            lappend found $vector
+        }
+    }
+    return $found
+}
+
+# Every assignment of the other inputs under which the pin moves no output
+proc ::whisk::table::still {function inputs outputs pin} {
+    set moving {}
+    foreach output $outputs {
+        foreach vector [vectors $function $inputs $output $pin] {
+            dict set moving $vector 1
+        }
+    }
+    set found {}
+    foreach vector [assignments [lsearch -all -inline -not -exact $inputs $pin]] {
+        if {![dict exists $moving $vector]} {
             lappend found $vector
         }
     }

@@ -41,12 +41,34 @@ library ("whisk_sc8t__ss_100C_1v60") {
             capacitance : 0.0023;
             direction : "input";
             fall_capacitance : 0.0022;
+            internal_power () {
+                fall_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("0.003280, 0.003290, 0.003300");
+                }
+                rise_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("-0.002480, -0.002470, -0.002460");
+                }
+                when : "!B";
+            }
             rise_capacitance : 0.0024;
         }
         pin ("B") {
             capacitance : 0.0022;
             direction : "input";
             fall_capacitance : 0.0023;
+            internal_power () {
+                fall_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("0.003360, 0.003370, 0.003380");
+                }
+                rise_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("-0.002560, -0.002550, -0.002540");
+                }
+                when : "!A";
+            }
             rise_capacitance : 0.0021;
         }
         pin ("Y") {

@@ -41,12 +41,34 @@ library ("whisk_sc8t__tt_025C_1v80") {
             capacitance : 0.0023;
             direction : "input";
             fall_capacitance : 0.0022;
+            internal_power () {
+                fall_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("0.004100, 0.004110, 0.004120");
+                }
+                rise_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("-0.003100, -0.003090, -0.003080");
+                }
+                when : "!B";
+            }
             rise_capacitance : 0.0024;
         }
         pin ("B") {
             capacitance : 0.0022;
             direction : "input";
             fall_capacitance : 0.0023;
+            internal_power () {
+                fall_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("0.004200, 0.004210, 0.004220");
+                }
+                rise_power ("power_3") {
+                    index_1 ("0.01, 0.05, 0.4");
+                    values ("-0.003200, -0.003190, -0.003180");
+                }
+                when : "!A";
+            }
             rise_capacitance : 0.0021;
         }
         pin ("Y") {
