@@ -63,10 +63,13 @@ never edited here.
 `make char` characterises every cell at every corner of
 `signoff/static.limits.toml` (tt 1.80 V 25 C and ss 1.60 V 100 C). Each
 (cell, corner) is its own target, which extracts the cell with `signoff
-extract` and runs two ngspice sessions in
+extract` and runs its ngspice sessions in
 `build/whisk_sc8t/char/CORNER/CELL/`: one finds the largest load, the load
 into which the cell's slowest edge reaches 1.5 ns, and one runs every table
-point and leakage state. The Liberty writer then writes one library a corner
+point and leakage state. A cell with an input edge that moves no output runs
+a third session between them, the still benches, at the 5 input slews and
+the least load. Its energies go on the input pin, one `internal_power` group
+for each side vector that keeps the output still. The Liberty writer then writes one library a corner
 (`build/whisk_sc8t/lib/whisk_sc8t__tt_025C_1v80.lib` and
 `..._ss_100C_1v60.lib`), and the Verilog writer takes its path delays from
 the tt library into `verilog/static/`. Tables are 5 input slews (10 ps to
@@ -76,7 +79,7 @@ thresholds.
 `make datasheet` writes a datasheet of each cell from the two Liberty files
 and the LEF into `build/whisk_sc8t/doc/static/`, one reStructuredText file a
 cell with its pins, size, and the delay, transition, energy, input
-capacitance and leakage at both corners. `make pictures` draws each cell's
+capacitance, input energy and leakage at both corners. `make pictures` draws each cell's
 GDS with the kit's KLayout layer properties into
 `build/whisk_sc8t/pictures/`. The pictures are not committed.
 
