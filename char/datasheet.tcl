@@ -442,7 +442,11 @@ proc ::whisk::datasheet::text {library name domain corners size} {
             the supplies less leakage, with the output at the grid's least load. It is given for\
             each side vector under which the pin leaves the output still, at the stated input\
             slew. Rise and fall name the input edge. A rising input returns charge to the supply\
-            through its gates' coupling, so its figure can be negative." ""
+            through its gates' coupling, so its figure can be negative. The rising and the\
+            falling edge are taken in one cycle of under 7 ns, so a node inside a\
+            transistor stack starts the falling edge where the rising edge left it. After an\
+            input has stood still for a millisecond or more, leakage may have moved such a node,\
+            and the next edge can draw more than the table gives." ""
         lappend lines {*}[tabulate "Input energy, from $everywhere" \
             [list pin "side vector" corner "rise (fJ)" "fall (fJ)"] $rows]
     } else {

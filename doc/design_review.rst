@@ -151,10 +151,12 @@ and listed the case in ``signoff/pending`` under ``review:``.
        the inputs included, in the study and in Liberty.
      - not built yet
    * - R5
-     - The plan's estimates give 2 + 4 x 53 = 214 minutes on 2 cores, and
-       139 minutes even if the signoff runs did not slow down, against the
-       hard limit of 120.
-     - A 31-minute budget on 8 cores, split into core-minute shares per
-       stage in ``doc/ci_budget.rst``, which every later stage is sized to.
+     - The plan's estimates give 2 + 4 x 53 = 214 minutes on 2 cores. The
+       case was first judged against 120 minutes, but the specification
+       holds CI to 60 minutes, and the first shares (226 core-minutes)
+       project to about 114 minutes on 2 cores.
+     - 110 core-minutes in all, about 15 minutes on 8 cores and 57 on 2,
+       split into core-minute shares per stage in ``doc/ci_budget.rst``,
+       which every later stage is sized to.
      - still open and listed: the case holds by arithmetic, and the
        projection stays open until all four configurations run

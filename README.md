@@ -76,8 +76,9 @@ into which the cell's slowest edge reaches 1.5 ns, and one runs every table
 point and leakage state. A cell with an input edge that moves no output runs
 a third session between them, the still benches, at the 5 input slews and
 the least load. Its energies go on the input pin, one `internal_power` group
-for each side vector that keeps the output still. The Liberty writer then writes one library a corner
-(`build/whisk_sc8t/lib/whisk_sc8t__tt_025C_1v80.lib` and
+for each side vector that keeps the output still. inv_1 has no such edge, so
+its input pin has none, as in the kit's inv_1. The Liberty writer then
+writes one library a corner (`build/whisk_sc8t/lib/whisk_sc8t__tt_025C_1v80.lib` and
 `..._ss_100C_1v60.lib`), and the Verilog writer takes its path delays from
 the tt library into `verilog/static/`. Tables are 5 input slews (10 ps to
 1.5 ns) by 5 loads (0.5 fF to the largest load), with the kit's units and
@@ -86,8 +87,8 @@ thresholds.
 `make datasheet` writes a datasheet of each cell from the two Liberty files
 and the LEF into `build/whisk_sc8t/doc/static/`, one reStructuredText file a
 cell with its pins, size, and the delay, transition, energy, input
-capacitance, input energy and leakage at both corners. `make pictures` draws each cell's
-GDS with the kit's KLayout layer properties into
+capacitance, input energy and leakage at both corners. `make pictures` draws
+each cell's GDS with the kit's KLayout layer properties into
 `build/whisk_sc8t/pictures/`. The pictures are not committed.
 
 `make block` routes the static test block, an 8-bit adder and comparator
@@ -106,9 +107,9 @@ over the peer's above 1.10 in it must stand in `signoff/pending` under its
 the target fails. The `rebuilt` check of signoff holds the committed views
 equal to a fresh build.
 
-`make compare` writes `build/reports/compare_hd.rst`, which sets the area, delay,
-transition, energy and leakage of each static cell beside its hd peer at tt
-and ss. The peer is extracted by `signoff extract` and characterised by
+`make compare` writes `build/reports/compare_hd.rst`, which sets the area,
+delay, transition, energy, input-pin energy and leakage of each static cell
+beside its hd peer at tt and ss. The peer is extracted by `signoff extract` and characterised by
 `char/char.tcl` on the grid of our cell, one target a peer and corner in
 `build/sky130_fd_sc_hd/char/CORNER/CELL/`, and the kit's own Liberty stands
 beside it as a second column.
