@@ -155,8 +155,9 @@ and listed the case in ``signoff/pending`` under ``review:``.
        case was first judged against 120 minutes, but the specification
        holds CI to 60 minutes, and the first shares (226 core-minutes)
        project to about 114 minutes on 2 cores.
-     - 110 core-minutes in all, about 15 minutes on 8 cores and 57 on 2,
-       split into core-minute shares per stage in ``doc/ci_budget.rst``,
-       which every later stage is sized to.
+     - 110 core-minutes in all. The core-minute shares per stage in
+       ``doc/ci_budget.rst`` take 84 of them (about 44 minutes on 2 cores),
+       and every later stage is sized to its share. The other 26 are held
+       against the host's speed, which moves by a third between runs.
      - still open and listed: the case holds by arithmetic, and the
        projection stays open until all four configurations run
