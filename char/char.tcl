@@ -292,6 +292,23 @@ proc ::whisk::char::times {half step} {
     }]
 }
 
+# Nodes of one instance: supplies of its own, the side inputs on the high
+# node or ground, the driven pin on its own ammeter, and an open node for
+# every output
+proc ::whisk::char::wiring {cell name vector high {driven ""}} {
+    set wiring [dict create VGND 0 VNB 0 VPB b_$name VPWR p_$name]
+    if {$driven ne ""} {
+        dict set wiring $driven a_$name
+    }
+    foreach {pin value} $vector {
+        dict set wiring $pin [expr {$value ? $high : "0"}]
+    }
+    foreach output [dict get $cell outputs] {
+        dict set wiring $output o_${name}_$output
+    }
+    return $wiring
+}
+
 # Writes the deck of one cell at one corner. Points is a list of {slew
 # load half step}.
 proc ::whisk::char::deck {corner subckt path cell benches states points limits} {
@@ -307,14 +324,8 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
     foreach bench $benches {
         set name [dict get $bench name]
         set output [dict get $bench output]
-        set wiring [dict create VGND 0 VNB 0 VPB b_$name VPWR p_$name \
-            [dict get $bench pin] a_$name]
-        foreach {pin value} [dict get $bench vector] {
-            dict set wiring $pin [expr {$value ? "side" : "0"}]
-        }
-        foreach other [dict get $cell outputs] {
-            dict set wiring $other [expr {$other eq $output ? "y_$name" : "o_${name}_$other"}]
-        }
+        set wiring [wiring $cell $name [dict get $bench vector] side [dict get $bench pin]]
+        dict set wiring $output y_$name
         lappend lines "" \
             "* [dict get $bench pin] to $output, [words [dict get $bench vector]]" \
             "Vp_$name p_$name 0 $vdd" "Vb_$name b_$name 0 $vdd" "Vi_$name in a_$name 0" \
@@ -325,13 +336,7 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
     # LEAKAGE STATES
     foreach state $states {
         set name [dict get $state name]
-        set wiring [dict create VGND 0 VNB 0 VPB b_$name VPWR p_$name]
-        foreach {pin value} [dict get $state vector] {
-            dict set wiring $pin [expr {$value ? "h_$name" : "0"}]
-        }
-        foreach output [dict get $cell outputs] {
-            dict set wiring $output o_${name}_$output
-        }
+        set wiring [wiring $cell $name [dict get $state vector] h_$name]
         lappend lines "" "* leakage, [words [dict get $state vector]]" \
             "Vp_$name p_$name 0 $vdd" "Vb_$name b_$name 0 $vdd" "Vh_$name h_$name 0 $vdd" \
             "X$name [::whisk::spice::nodes $subckt $ports $pins $wiring] $subckt"
@@ -427,13 +432,7 @@ proc ::whisk::char::still_deck {corner subckt path cell benches points limits} {
     # BENCHES
     foreach bench $benches {
         set name [dict get $bench name]
-        set wiring [dict create VGND 0 VNB 0 VPB b_$name VPWR p_$name [dict get $bench pin] a_$name]
-        foreach {pin value} [dict get $bench vector] {
-            dict set wiring $pin [expr {$value ? "side" : "0"}]
-        }
-        foreach output [dict get $cell outputs] {
-            dict set wiring $output o_${name}_$output
-        }
+        set wiring [wiring $cell $name [dict get $bench vector] side [dict get $bench pin]]
         lappend lines "" "* [dict get $bench pin] still, [words [dict get $bench vector]]" \
             "Vp_$name p_$name 0 $vdd" "Vb_$name b_$name 0 $vdd" "Vi_$name in a_$name 0" \
             "X$name [::whisk::spice::nodes $subckt $ports $pins $wiring] $subckt"
