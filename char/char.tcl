@@ -292,6 +292,14 @@ proc ::whisk::char::times {half step} {
     }]
 }
 
+# The parameters of one point, set on the loaded models, and its transient
+proc ::whisk::char::transient {index point finish} {
+    lassign $point slew load half step
+    return [list "" "* point $index, slew $slew s, load $load F" \
+        "alterparam slew=$slew" "alterparam load=$load" "alterparam half=$half" "reset" \
+        "tran $step $finish 0 $step"]
+}
+
 # Nodes of one instance: supplies of its own, the side inputs on the high
 # node or ground, the driven pin on its own ammeter, and an open node for
 # every output
@@ -354,9 +362,7 @@ proc ::whisk::char::deck {corner subckt path cell benches states points limits} 
     foreach point $points {
         lassign $point slew load half step
         lassign [times $half $step] rise fall stop before end finish
-        lappend lines "" "* point $index, slew $slew s, load $load F" \
-            "alterparam slew=$slew" "alterparam load=$load" "alterparam half=$half" "reset" \
-            "tran $step $finish 0 $step"
+        lappend lines {*}[transient $index $point $finish]
         set prints {}
         foreach bench $benches {
             set prefix [dict get $bench name]_p$index
@@ -447,9 +453,7 @@ proc ::whisk::char::still_deck {corner subckt path cell benches points limits} {
     foreach point $points {
         lassign $point slew load half step
         lassign [times $half $step] rise fall stop before end finish
-        lappend lines "" "* point $index, slew $slew s, load $load F" \
-            "alterparam slew=$slew" "alterparam load=$load" "alterparam half=$half" "reset" \
-            "tran $step $finish 0 $step"
+        lappend lines {*}[transient $index $point $finish]
         set prints {}
         foreach bench $benches {
             set name [dict get $bench name]
