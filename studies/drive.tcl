@@ -337,8 +337,6 @@ proc ::whisk::drive::run {name names} {
 
 # RATIOS
 
-# Key of the greatest value. Equal values go to the first key in sorted
-# order, so the pick does not depend on the order given.
 proc ::whisk::drive::ratio {ours peer} {
     if {$peer <= 0 || $ours <= 0} {
         error "cannot divide $ours by $peer"
