@@ -1,0 +1,26 @@
+* domino hold: Y of dinv_1 and dnand2_1 over 100 us of evaluation with the inputs low
+
+.option gmin=1e-15
+.param start=2u length=100u edge=1n
+
+* CLOCKS
+Vclk clk 0 pwl(0 0 {start} 0 {start+edge} {vdd})
+Vclkn clkn 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0)
+Vpwr vpwr 0 {vdd}
+
+* CELLS, EACH LOADED BY THE INTER-STAGE INVERTER
+Xinv 0 clk clkn 0 0 vpwr vpwr yinv whisk_sc8t__dinv_1
+Xinvload yinv 0 0 vpwr vpwr loadinv whisk_sc8t__inv_1
+Xnand 0 0 clk clkn 0 0 vpwr vpwr ynand whisk_sc8t__dnand2_1
+Xnandload ynand 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
+
+.control
+tran 10n 102u
+meas tran supply find v(vpwr) at=1u
+meas tran inv_low min v(yinv) from=2u to=102u
+meas tran nand_low min v(ynand) from=2u to=102u
+let dinv_1 = inv_low / supply
+let dnand2_1 = nand_low / supply
+print dinv_1 dnand2_1
+.endc
+.end

@@ -1,0 +1,121 @@
+* domino oxide: the highest voltage across any gate oxide of dinv_1 and dnand2_1
+
+.option gmin=1e-15
+
+* Two clock cycles of 2 us, data rising with CLK in the first and staying
+* low in the second. FN rises above VDD on the data edge and FP falls below
+* ground on the CLKN edge.
+Vclk clk 0 pulse(0 {vdd} 1u 1n 1n {1u-1n} 2u)
+Vclkn clkn 0 pulse({vdd} 0 1u 1n 1n {1u-1n} 2u)
+Vdata data 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
+Vpwr vpwr 0 {vdd}
+
+* CELLS, EACH LOADED BY THE INTER-STAGE INVERTER
+Xinv data clk clkn 0 0 vpwr vpwr yinv whisk_sc8t__dinv_1
+Xinvload yinv 0 0 vpwr vpwr loadinv whisk_sc8t__inv_1
+Xnand data data clk clkn 0 0 vpwr vpwr ynand whisk_sc8t__dnand2_1
+Xnandload ynand 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
+
+.control
+tran 1n 5u
+* dinv_1: gate node against each terminal of the devices it drives
+let dinv_1 = 0
+let across = vecmax(abs(v(clk) - v(xinv.fn)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(clk) - v(vpwr)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(clkn) - v(xinv.fp)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(clkn) - 0))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fn) - v(data)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fn) - 0))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fn) - v(yinv)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fn) - v(clkn)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fp) - v(yinv)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(xinv.fp) - v(vpwr)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(xinv.fn)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(xinv.k1)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(xinv.k2)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(xinv.k3)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(clkn)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - 0))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(xinv.fp)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(clk)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+let across = vecmax(abs(v(yinv) - v(vpwr)))
+let dinv_1 = (dinv_1 + across + abs(dinv_1 - across)) / 2
+* dnand2_1: gate node against each terminal of the devices it drives
+let dnand2_1 = 0
+let across = vecmax(abs(v(clk) - v(xnand.fna)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(clk) - v(xnand.fnb)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(clk) - v(vpwr)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(clkn) - v(xnand.fp)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(clkn) - 0))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fna) - v(data)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fna) - 0))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fna) - v(ynand)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fna) - v(xnand.n1)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fnb) - v(data)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fnb) - 0))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fnb) - v(xnand.n1)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fnb) - v(clkn)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fp) - v(ynand)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(xnand.fp) - v(vpwr)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.fna)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.ka1)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.ka2)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.ka3)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.fnb)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.kb1)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.kb2)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.kb3)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(clkn)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - 0))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(xnand.fp)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(clk)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+let across = vecmax(abs(v(ynand) - v(vpwr)))
+let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
+print dinv_1 dnand2_1
+.endc
+.end
