@@ -22,7 +22,7 @@ PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/bui
 	cells/cells.tcl templates/sc8t.tcl
 
 .PHONY: all sc8t char datasheet pictures views test unit signoff pending clean probe-licon11
-all: sc8t char datasheet pictures block compare-drive compare
+all: sc8t char datasheet pictures block compare-drive compare domino
 
 sc8t: $(SC8T_VIEWS)
 
@@ -97,12 +97,12 @@ $(SC8T)/pictures/whisk_sc8t__%.png: $(SC8T)/mag/whisk_sc8t__%.mag char/picture.p
 		-rd layers=$(KIT_LYP) -rd output=$@ -r char/picture.py
 
 # Copies built views into libs/ and built reports into reports/ for a commit
-views: sc8t char datasheet compare-drive compare
+views: sc8t char datasheet compare-drive compare domino
 	for view in mag cdl lef lib verilog/static doc/static; do \
 		mkdir -p libs/whisk_sc8t/$$view; \
 		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
 	done
-	cp $(REPORTS)/drive_hd.rst $(REPORTS)/compare_hd.rst reports/
+	cp $(REPORTS)/drive_hd.rst $(REPORTS)/compare_hd.rst $(REPORTS)/domino.rst reports/
 
 include block/block.mk
 
@@ -162,6 +162,28 @@ endef
 $(foreach corner,$(CHAR_CORNERS),$(foreach pair,$(COMPARE_PAIRS),\
 	$(eval $(call peer_corner,$(corner),$(call pair_cell,$(pair)),$(call pair_peer,$(pair))))))
 
+# Domino operating point: the schematics on the study benches, one target
+# for each point, variant and bench. make domino runs the chosen supplies and
+# the lowest and fails on any criterion unmet there; make domino-sweep runs
+# every supply of the sweep, which CI leaves out.
+DOMINO := build/studies/domino
+DOMINO_SOURCES := studies/domino.tcl whisk/table.tcl whisk/spice.tcl whisk/devices.tcl \
+	cells/cells.tcl $(wildcard cells/*/*.cdl) $(wildcard benches/domino_*.sp)
+DOMINO_RUNS := $(shell tclsh studies/domino.tcl runs)
+DOMINO_SWEEP := $(shell tclsh studies/domino.tcl runs sweep)
+
+.PHONY: domino domino-sweep
+domino: $(DOMINO_RUNS:%=$(DOMINO)/%/figures.txt)
+	@mkdir -p $(REPORTS)
+	tclsh studies/domino.tcl report
+
+domino-sweep: $(DOMINO_SWEEP:%=$(DOMINO)/%/figures.txt)
+	@mkdir -p $(REPORTS)
+	tclsh studies/domino.tcl sweep-report
+
+$(DOMINO)/%/figures.txt: $(DOMINO_SOURCES)
+	tclsh studies/domino.tcl run $*
+
 # TESTS
 STAGE := tests/stage.sh
 PYTESTS := $(wildcard tests/test_*.py)
@@ -194,7 +216,7 @@ test:
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
-	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare
+	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare domino
 	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test'
 	$(STAGE) checkout tests/checkout.sh check $(CHECKOUT_STATE) $(MAKE) -s
 	@$(MAKE) -s pending

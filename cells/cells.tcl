@@ -46,7 +46,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__inv_1
         keepers     {KE_n KP_p}
-        arrival     {}
+        arrival     50
     }
     dnand2_1 {
         function    {Y = !(A & B & CLK)}
@@ -57,7 +57,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__nand2_1
         keepers     {KE_n KP_p}
-        arrival     {}
+        arrival     50
     }
     buf_2 {
         function    {X = A}

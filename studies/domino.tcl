@@ -1,0 +1,654 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] whisk table.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] whisk spice.tcl]
+
+namespace eval ::whisk::domino {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable folder [file join $root build studies domino]
+    variable reports [file join $root build reports]
+    variable library whisk_sc8t
+
+    # DOMAIN
+    # The supply chosen by the study at each corner of the domino domain
+    variable domain {
+        tt {process tt temp 25 vdd 0.60}
+        ss {process ss temp 100 vdd 0.54}
+    }
+    variable lowest {tt 0.30}           ;# where the reference study's sweeps run
+    variable sweep {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00}
+
+    # CELLS AND BENCHES
+    variable cells {dinv_1 dnand2_1}
+    variable inverter inv_1
+    variable benches {
+        hold    {keepers bare}
+        current {keepers bare}
+        arrival {keepers}
+        chain   {keepers}
+        oxide   {keepers}
+    }
+    variable arrivals {0 1 2 5 10 20 50 100 200 500 1000}    ;# ns after CLK rise
+
+    # CRITERIA
+    variable oxide 1.8                  ;# V across any gate oxide
+    variable low 0.1                    ;# of VDD, an evaluated Y
+    variable high 0.9                   ;# of VDD, a held or precharged Y
+    variable ratio 100                  ;# supply current, bare over keepers
+
+    namespace import ::whisk::table::* ::whisk::spice::*
+}
+
+# POINTS
+
+# A point is a corner of the domain and a supply, named as tt-0.60
+proc ::whisk::domino::point {name} {
+    variable domain
+    if {![regexp {^([a-z]+)-([0-9]+\.[0-9]+)$} $name -> corner supply]} {
+        error "\"$name\" is not a point (CORNER-SUPPLY, such as tt-0.60)"
+    }
+    if {![dict exists $domain $corner]} {
+        error "$corner is not a corner of the domino domain ([dict keys $domain])"
+    }
+    return [dict merge [dict get $domain $corner] [dict create name $corner vdd $supply]]
+}
+
+proc ::whisk::domino::label {corner supply} {
+    return [format %s-%.2f $corner $supply]
+}
+
+# The chosen supply at each corner, then the lowest supply
+proc ::whisk::domino::points {} {
+    variable domain
+    variable lowest
+    set names {}
+    dict for {corner settings} $domain {
+        lappend names [label $corner [dict get $settings vdd]]
+    }
+    lappend names [label {*}$lowest]
+    return $names
+}
+
+proc ::whisk::domino::sweeppoints {} {
+    variable domain
+    variable sweep
+    set names {}
+    foreach corner [dict keys $domain] {
+        foreach supply $sweep {
+            lappend names [label $corner $supply]
+        }
+    }
+    return $names
+}
+
+# Every (point, variant, bench) the points run, as run names
+proc ::whisk::domino::runs {points} {
+    variable benches
+    set names {}
+    foreach point $points {
+        dict for {bench variants} $benches {
+            foreach variant $variants {
+                lappend names $point/$variant/$bench
+            }
+        }
+    }
+    return $names
+}
+
+# NETLISTS
+
+# The cells' schematics as signoff hands them to a bench: M lines become
+# instances of the kit's subcircuits. The bare variant drops every device
+# whose name begins with a keeper of the cell table, so the same bench sees
+# the cell without its keepers.
+proc ::whisk::domino::netlist {variant} {
+    variable root
+    variable cells
+    variable inverter
+    if {$variant ni {keepers bare}} {
+        error "\"$variant\" is not a variant (keepers or bare)"
+    }
+    set lines {}
+    foreach cell [concat $inverter $cells] {
+        set keepers {}
+        if {$variant eq "bare" && [dict exists [entry $cell] keepers]} {
+            set keepers [dict get [entry $cell] keepers]
+        }
+        set path [file join $root cells $cell $cell.cdl]
+        set dropped [dict create]
+        foreach line [split [contents $path] \n] {
+            if {[regexp {^M(\S+)\s} $line -> device]} {
+                foreach name $keepers {
+                    if {[string match $name* $device]} {
+                        dict incr dropped $name
+                        set line ""
+                        break
+                    }
+                }
+                if {$line eq ""} {
+                    continue
+                }
+                set line X$line
+            }
+            lappend lines $line
+        }
+        foreach name $keepers {
+            if {![dict exists $dropped $name]} {
+                error "[relative $path] has no device $name, which the cell table names as a keeper"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# The bench with the models, corner and cells before its body, as signoff
+# supplies them
+proc ::whisk::domino::deck {bench point variant} {
+    variable root
+    set path [file join $root benches domino_$bench.sp]
+    set text [contents $path]
+    set title [lindex [split $text \n] 0]
+    if {![string match {\*?*} $title]} {
+        error "[relative $path] has no title line"
+    }
+    set body [join [lrange [split $text \n] 1 end] \n]
+    set lines [list $title \
+        ".lib [::whisk::devices::library] [dict get $point process]" \
+        ".temp [dict get $point temp]" \
+        ".param vdd=[dict get $point vdd]" \
+        [netlist $variant] \
+        $body]
+    return [join $lines \n]
+}
+
+# FIGURES
+
+# The names each bench prints for a cell; a chain delay is printed only
+# where the second stage fell
+proc ::whisk::domino::names {bench} {
+    variable cells
+    variable arrivals
+    set names {}
+    foreach cell $cells {
+        switch -- $bench {
+            hold - oxide {
+                lappend names $cell
+            }
+            current {
+                lappend names $cell ${cell}_settled
+            }
+            arrival {
+                foreach delay $arrivals {
+                    lappend names ${cell}_${delay}ns
+                }
+            }
+            chain {
+                lappend names ${cell}_low ${cell}_high
+            }
+            default {
+                error "\"$bench\" is not a bench of the study"
+            }
+        }
+    }
+    return $names
+}
+
+proc ::whisk::domino::split_run {run} {
+    variable benches
+    set parts [split $run /]
+    if {[llength $parts] != 3} {
+        error "\"$run\" is not a run (POINT/VARIANT/BENCH)"
+    }
+    lassign $parts name variant bench
+    set point [point $name]
+    if {![dict exists $benches $bench]} {
+        error "\"$bench\" is not a bench of the study ([dict keys $benches])"
+    }
+    if {$variant ni [dict get $benches $bench]} {
+        error "the $bench bench does not run $variant"
+    }
+    return [list $point $variant $bench]
+}
+
+proc ::whisk::domino::run {run} {
+    variable folder
+    variable cells
+    lassign [split_run $run] point variant bench
+    set where [file join $folder $run]
+    set started [clock milliseconds]
+    lassign [simulate $where [deck $bench $point $variant]] output reason
+    set values [parse $output [names $bench] $reason]
+
+    # A chain that fell must say how long it took
+    if {$bench eq "chain"} {
+        foreach cell $cells {
+            set name ${cell}_delay
+            set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
+            if {[llength $found] > 2} {
+                error "$run: $name printed twice"
+            }
+            if {[llength $found]} {
+                dict set values $name [::whisk::devices::number [lindex $found 1]]
+            } elseif {[dict get $values ${cell}_low] < 0.5} {
+                error "$run: the second $cell stage fell and printed no $name"
+            }
+        }
+    }
+
+    set lines {}
+    foreach name [lsort [dict keys $values]] {
+        lappend lines "$bench.$name [dict get $values $name]"
+    }
+    set channel [open [file join $where figures.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Figures of one run as written by run, every name of its bench present
+proc ::whisk::domino::recall {run} {
+    variable folder
+    variable cells
+    lassign [split_run $run] point variant bench
+    set path [file join $folder $run figures.txt]
+    set text [contents $path "run make domino"]
+    set values {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\.(\w+) (\S+)$} $line -> prefix name text] || $prefix ne $bench
+                || [catch {::whisk::devices::number $text} value]} {
+            error "[relative $path]:$number: cannot read \"$line\""
+        }
+        if {[dict exists $values $name]} {
+            error "[relative $path]:$number: $name given twice"
+        }
+        dict set values $name $value
+    }
+    set expected [names $bench]
+    if {$bench eq "chain"} {
+        foreach cell $cells {
+            if {[dict exists $values ${cell}_low] && [dict get $values ${cell}_low] < 0.5} {
+                lappend expected ${cell}_delay
+            }
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $values $name]} {
+            error "[relative $path]: no $name"
+        }
+    }
+    return $values
+}
+
+# Every figure of the points as a dict of point, variant, bench and name
+proc ::whisk::domino::gather {points} {
+    set values {}
+    foreach run [runs $points] {
+        lassign [split $run /] point variant bench
+        dict set values $point $variant $bench [recall $run]
+    }
+    return $values
+}
+
+# CRITERIA
+
+proc ::whisk::domino::figure {values point variant bench name} {
+    if {![dict exists $values $point $variant $bench $name]} {
+        error "no $bench.$name of $point $variant"
+    }
+    return [dict get $values $point $variant $bench $name]
+}
+
+# The latest arrival on the list before the first one that leaves Y above
+# the evaluated level, in ns, or -1 when data at CLK rise does not evaluate
+proc ::whisk::domino::window {values point cell} {
+    variable arrivals
+    variable low
+    set latest -1
+    foreach delay $arrivals {
+        if {[figure $values $point keepers arrival ${cell}_${delay}ns] > $low} {
+            break
+        }
+        set latest $delay
+    }
+    return $latest
+}
+
+# One row a criterion, cell and corner: name, cell, corner, figure, bound
+# and pass. The keeperless hold must fail at one corner or more, so its
+# rows pass together.
+proc ::whisk::domino::criteria {values} {
+    variable domain
+    variable cells
+    variable oxide
+    variable low
+    variable high
+    variable ratio
+    set rows {}
+    foreach cell $cells {
+        set bare {}
+        dict for {corner settings} $domain {
+            set point [label $corner [dict get $settings vdd]]
+            set across [figure $values $point keepers oxide $cell]
+            lappend rows [list oxide $cell $corner [format %.3f $across] "<= $oxide V" \
+                [expr {$across <= $oxide}]]
+
+            set fallen [figure $values $point keepers chain ${cell}_low]
+            set held [figure $values $point keepers chain ${cell}_high]
+            lappend rows [list "chain evaluates" $cell $corner [fraction $fallen] "<= $low VDD" \
+                [expr {$fallen <= $low}]]
+            lappend rows [list "chain precharges" $cell $corner [fraction $held] ">= $high VDD" \
+                [expr {$held >= $high}]]
+
+            set kept [figure $values $point keepers current $cell]
+            set drawn [figure $values $point bare current $cell]
+            if {$kept <= 0} {
+                error "$point: the current of $cell with its keepers is $kept A, not above zero"
+            }
+            set cut [expr {$drawn / $kept}]
+            lappend rows [list "keeper current cut" $cell $corner [format %.0f $cut] ">= $ratio" \
+                [expr {$cut >= $ratio}]]
+
+            set hold [figure $values $point keepers hold $cell]
+            lappend rows [list hold $cell $corner [format %.3f $hold] ">= $high VDD" \
+                [expr {$hold >= $high}]]
+            dict set bare $corner [figure $values $point bare hold $cell]
+        }
+        set failing 0
+        dict for {corner hold} $bare {
+            if {$hold < $high} {
+                set failing 1
+            }
+        }
+        dict for {corner hold} $bare {
+            lappend rows [list "hold fails bare" $cell $corner [format %.3f $hold] \
+                "< $high VDD at one corner" $failing]
+        }
+    }
+    return $rows
+}
+
+# The cell table's arrival must be the least window over the corners
+proc ::whisk::domino::arrivals {values} {
+    variable domain
+    variable cells
+    set offences {}
+    foreach cell $cells {
+        set least {}
+        dict for {corner settings} $domain {
+            set latest [window $values [label $corner [dict get $settings vdd]] $cell]
+            if {$least eq "" || $latest < $least} {
+                set least $latest
+            }
+        }
+        set stated [dict get [entry $cell] arrival]
+        if {$stated ne $least} {
+            lappend offences "$cell: the cell table gives arrival \"$stated\", and the study measured $least ns"
+        }
+    }
+    return $offences
+}
+
+# REPORT
+
+proc ::whisk::domino::commit {} {
+    variable root
+    set previous [pwd]
+    cd $root
+    try {
+        set hash [exec git rev-parse --short HEAD]
+        set changes [exec git status --porcelain]
+    } on error message {
+        error "cannot read the commit: $message"
+    } finally {
+        cd $previous
+    }
+    if {$changes ne ""} {
+        return "$hash with uncommitted changes"
+    }
+    return $hash
+}
+
+proc ::whisk::domino::table_text {header rows} {
+    set widths [lmap column $header {string length $column}]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            if {[string length $cell] > [lindex $widths $index]} {
+                lset widths $index [string length $cell]
+            }
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set format [join [lmap width $widths {string cat %- $width s}] "  "]
+    set lines [list $rule [string trimright [format $format {*}$header]] $rule]
+    foreach row $rows {
+        lappend lines [string trimright [format $format {*}$row]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+# A fraction of VDD, with a rounded negative zero printed as zero
+proc ::whisk::domino::fraction {value {digits 3}} {
+    set text [format %.${digits}f $value]
+    if {[string match -* $text] && $text == 0} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+proc ::whisk::domino::amps {value} {
+    foreach {scale unit} {1e-6 uA 1e-9 nA 1e-12 pA 1e-15 fA} {
+        if {abs($value) >= $scale} {
+            return "[format %.3g [expr {$value / $scale}]] $unit"
+        }
+    }
+    return "[format %.3g [expr {$value / 1e-15}]] fA"
+}
+
+proc ::whisk::domino::seconds {value} {
+    if {$value >= 1e-6} {
+        return "[format %.3g [expr {$value * 1e6}]] us"
+    }
+    return "[format %.3g [expr {$value * 1e9}]] ns"
+}
+
+proc ::whisk::domino::heading {text mark} {
+    return "$text\n[string repeat $mark [string length $text]]"
+}
+
+proc ::whisk::domino::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::whisk::domino::report {values rows} {
+    variable domain
+    variable cells
+    variable lowest
+    variable arrivals
+    variable library
+
+    set parts [list [heading "Domino operating point" =] \
+        ".. Generated by make domino (studies/domino.tcl) at commit [commit]; do not edit." \
+        "The schematics of [join $cells { and }] (cells/CELL/CELL.cdl) on the benches\
+of benches/, with the models of sky130.lib.spice, CLK and CLKN from ideal\
+sources, gmin 1e-15 and one thread a run. Bare is the same netlist with the\
+keeper devices removed."]
+
+    set table {}
+    foreach row $rows {
+        lassign $row name cell corner value bound pass
+        lappend table [list $name $cell $corner $value $bound [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    set supplies [join [lmap {corner settings} $domain {
+        string cat "$corner [format %.2f [dict get $settings vdd]] V [dict get $settings temp] C"
+    }] ", "]
+    lappend parts [heading Criteria -] "At $supplies." \
+        [table_text {criterion cell corner figure bound result} $table]
+
+    set table {}
+    foreach cell $cells {
+        dict for {corner settings} $domain {
+            set point [label $corner [dict get $settings vdd]]
+            set delay -
+            if {[dict exists $values $point keepers chain ${cell}_delay]} {
+                set delay [seconds [dict get $values $point keepers chain ${cell}_delay]]
+            }
+            set kept [figure $values $point keepers current $cell]
+            set drawn [figure $values $point bare current $cell]
+            set settled [figure $values $point keepers current ${cell}_settled]
+            set bare [figure $values $point bare current ${cell}_settled]
+            lappend table [list $cell $corner $delay [amps $kept] [amps $drawn] \
+                [amps $settled] [amps $bare] [format %.3g [expr {$bare / $settled}]]]
+        }
+    }
+    lappend parts [heading "Delay and current" -] \
+        "Chain delay is CLK rise to the fall of the second stage. Current is drawn from\
+VPWR and CLK with the inputs low, averaged over 100 us of evaluation and over\
+its second millisecond (settled)." \
+        [table_text {cell corner "chain delay" "100 us, keepers" "100 us, bare" \
+            "settled, keepers" "settled, bare" "settled ratio"} $table]
+
+    set table {}
+    set header [list cell corner]
+    foreach delay $arrivals {
+        lappend header "$delay ns"
+    }
+    lappend header window
+    foreach cell $cells {
+        dict for {corner settings} $domain {
+            set point [label $corner [dict get $settings vdd]]
+            set row [list $cell $corner]
+            foreach delay $arrivals {
+                lappend row [fraction [figure $values $point keepers arrival ${cell}_${delay}ns] 2]
+            }
+            set latest [window $values $point $cell]
+            lappend row [expr {$latest < 0 ? "none" : "$latest ns"}]
+            lappend table $row
+        }
+    }
+    lappend parts [heading Arrival -] \
+        "Y over VDD 1 us after data rises, for each delay from CLK rise. The window\
+is the latest delay before the first that leaves Y above 0.1 VDD." \
+        [table_text $header $table]
+
+    lassign $lowest corner supply
+    set point [label $corner $supply]
+    set table {}
+    foreach cell $cells {
+        lappend table [list $cell \
+            [fraction [figure $values $point keepers chain ${cell}_low]] \
+            [fraction [figure $values $point keepers chain ${cell}_high]] \
+            [fraction [figure $values $point keepers arrival ${cell}_0ns] 2] \
+            [format %.3f [figure $values $point keepers hold $cell]] \
+            [format %.3f [figure $values $point bare hold $cell]]]
+    }
+    lappend parts [heading "At [format %.2f $supply] V" -] \
+        "Figures over VDD at $corner [format %.2f $supply] V and [dict get $domain $corner temp] C." \
+        [table_text {cell "chain low" "chain high" "Y, data at 0 ns" "hold" "hold, bare"} $table]
+
+    return "[join $parts \n\n]\n"
+}
+
+proc ::whisk::domino::sweepreport {values} {
+    variable domain
+    variable cells
+    variable sweep
+    set parts [list [heading "Domino supply sweep" =] \
+        ".. Generated by make domino-sweep (studies/domino.tcl) at commit [commit]; do not edit." \
+        "Every bench of the operating-point study at each supply, with the\
+schematics of [join $cells { and }] and CLK and CLKN from ideal sources. Chain\
+figures are the second stage's Y over VDD, low at the end of evaluation and\
+high at the end of precharge. The current ratio is bare over keepers,\
+averaged over 100 us of evaluation."]
+    foreach cell $cells {
+        set table {}
+        dict for {corner settings} $domain {
+            foreach supply $sweep {
+                set point [label $corner $supply]
+                set kept [figure $values $point keepers current $cell]
+                set drawn [figure $values $point bare current $cell]
+                set latest [window $values $point $cell]
+                lappend table [list $corner [format %.2f $supply] \
+                    [format %.3f [figure $values $point keepers oxide $cell]] \
+                    [fraction [figure $values $point keepers chain ${cell}_low]] \
+                    [fraction [figure $values $point keepers chain ${cell}_high]] \
+                    [format %.3f [figure $values $point keepers hold $cell]] \
+                    [format %.3f [figure $values $point bare hold $cell]] \
+                    [expr {$kept > 0 ? [format %.3g [expr {$drawn / $kept}]] : "-"}] \
+                    [expr {$latest < 0 ? "none" : "$latest ns"}]]
+            }
+        }
+        lappend parts [heading $cell -] [table_text \
+            {corner "VDD, V" "oxide, V" "chain low" "chain high" hold "hold, bare" "current ratio" window} \
+            $table]
+    }
+    return "[join $parts \n\n]\n"
+}
+
+# MAIN
+
+proc ::whisk::domino::main {arguments} {
+    variable reports
+    set command [lindex $arguments 0]
+    switch -- $command {
+        points {
+            puts [points]
+        }
+        runs {
+            set which [lindex $arguments 1]
+            puts [runs [expr {$which eq "sweep" ? [sweeppoints] : [points]}]]
+        }
+        run {
+            if {[llength $arguments] != 2} {
+                error "usage: tclsh studies/domino.tcl run POINT/VARIANT/BENCH"
+            }
+            set seconds [run [lindex $arguments 1]]
+            puts "domino: [lindex $arguments 1], [format %.1f $seconds] s"
+        }
+        report {
+            set values [gather [points]]
+            set rows [criteria $values]
+            set path [file join $reports domino.rst]
+            write $path [report $values $rows]
+            puts "domino: wrote [relative $path]"
+            set offences [arrivals $values]
+            foreach row $rows {
+                lassign $row name cell corner value bound pass
+                if {!$pass} {
+                    lappend offences "$cell at $corner: $name is $value, against $bound"
+                }
+            }
+            foreach line $offences {
+                puts "domino: $line"
+            }
+            return [expr {[llength $offences] > 0}]
+        }
+        sweep-report {
+            set path [file join $reports domino_sweep.rst]
+            write $path [sweepreport [gather [sweeppoints]]]
+            puts "domino: wrote [relative $path]"
+        }
+        default {
+            error "usage: tclsh studies/domino.tcl points | runs \[sweep\] | run POINT/VARIANT/BENCH | report | sweep-report"
+        }
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::whisk::domino::main $::argv} status]} {
+        puts stderr "domino: $status"
+        exit 1
+    }
+    exit $status
+}
