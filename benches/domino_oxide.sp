@@ -1,4 +1,4 @@
-* domino oxide: the highest voltage across any gate oxide of dinv_1 and dnand2_1
+* domino oxide: the highest voltage across any gate oxide of dinv_1 and dnand2_1, and the lowest FP
 
 .option gmin=1e-15
 
@@ -116,6 +116,10 @@ let across = vecmax(abs(v(ynand) - v(clk)))
 let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
 let across = vecmax(abs(v(ynand) - v(vpwr)))
 let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
-print dinv_1 dnand2_1
+
+* FP falls below ground as CLKN falls, through the gate overlap of R_n
+let dinv_1_fp = vecmin(v(xinv.fp))
+let dnand2_1_fp = vecmin(v(xnand.fp))
+print dinv_1 dnand2_1 dinv_1_fp dnand2_1_fp
 .endc
 .end

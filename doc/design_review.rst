@@ -27,19 +27,29 @@ Findings of the first review
        lengths. The paint helpers refuse a width under 0.42 um.
      - ``tests/devices.test`` loads every (device, W, L) of every CDL at tt
        and ss, with cases that must fail. ``tests/paint.test`` (paint-2.x)
-       for the width floor. Dense CDLs are not covered yet.
+       for the width floor. devices-domino holds the domino CDLs in that
+       check. Dense CDLs are not covered yet.
    * - D2
      - A two-stage domino chain at 0.40 V never evaluates its second stage.
      - blocks release 1 (domino)
      - The domino supply and sizes come from a schematic operating-point
        study with a chain bench at both corners.
-     - not covered yet (operating-point study, issue 5)
+     - ``benches/domino_chain.sp`` on the schematics of dinv_1 and dnand2_1,
+       run by ``make domino`` at tt 0.60 V and ss 0.54 V in CI. The report
+       fails the studies stage when the second stage does not evaluate,
+       precharge or hold within the 2 us period (``doc/domino.rst``). With
+       ideal clocks and source schematics only. The chain row waits for the
+       drawn cells.
    * - D3
      - The hold row at ss alone may pass with the keeper's contact removed.
      - blocks release 3
      - The hold row runs at both corners, and the study must show the cell
        without its keeper failing hold at one corner or more.
-     - not covered yet (hold bench, issue 5)
+     - ``benches/domino_hold.sp`` on the schematics with the keepers and
+       without KE_n and KP_p, run by ``make domino`` at both corners. Without
+       them the hold falls under 0.9 VDD at both corners for both cells, and
+       the report fails the studies stage when it holds at both. The hold
+       row and the keeper-contact fault wait for the drawn cells.
    * - D4
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
@@ -124,7 +134,8 @@ and listed the case in ``signoff/pending`` under ``review:``.
        Verilog timing checks that drive Y to X. The domino block's longest
        chain is simulated at both corners. Written into the cell table's
        description of ``arrival``.
-     - not built yet
+     - not built yet. The window is measured on the schematics (50 ns at
+       tt with ideal clocks, ``make domino``) and stands in the cell table.
    * - R2
      - Benches drive CLKN from an ideal source, but in a block dclkdrv_1
        carries every evaluation current, so precharge waits on CLKN and
@@ -132,7 +143,8 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - The study, the chain bench and characterisation drive CLKN from
        dclkdrv_1 at a stated largest fanout, and Liberty carries CLKN arcs
        and that limit. dclkdrv_1 moves to release 1 in ``cells/cells.tcl``.
-     - not built yet
+     - not built yet. The schematic study drives CLKN from an ideal
+       source, and dclkdrv_1 has no schematic (issue 10).
    * - R3
      - The width rule makes KE_n a 0.36 um special nFET with about 1.8 times
        the current and C_i 0.815 of its size, so FN drains in about 0.45 of
@@ -141,7 +153,7 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - The operating-point study runs on the source schematic and on its
        width-rule dense schematic, and sizes and supply are locked only when
        both meet every criterion.
-     - not built yet
+     - not built yet. The study has run on the source schematics only.
    * - R4
      - After evaluation, R_n leaks from CLK through KP_p and FP to VGND,
        which a VPWR-only reading misses. Stepped and settled vectors never
@@ -149,7 +161,8 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - Each domino state is reached through precharge, CLK rise and a timely
        data rise, and leakage is the total from every source, CLK, CLKN and
        the inputs included, in the study and in Liberty.
-     - not built yet
+     - not built yet. The study's current bench reads VPWR and CLK in
+       evaluation with the inputs low only.
    * - R5
      - The plan's estimates give 2 + 4 x 53 = 214 minutes on 2 cores. The
        case was first judged against 120 minutes, but the specification

@@ -302,6 +302,17 @@ test devices-project {every device of every CDL of the project loads at tt and s
     join $failures \n
 } -result {}
 
+test devices-domino {the check covers the domino schematics} -body {
+    set paths [lmap path [::whisk::devices::project] {::whisk::table::relative $path}]
+    set keys [dict keys [::whisk::devices::collect [list \
+        [file join $root cells dinv_1 dinv_1.cdl] [file join $root cells dnand2_1 dnand2_1.cdl]]]]
+    list [expr {"cells/dinv_1/dinv_1.cdl" in $paths}] [expr {"cells/dnand2_1/dnand2_1.cdl" in $paths}] \
+        [lsort -unique [lmap key $keys {
+            list [::whisk::devices::status [simulated] tt {*}$key] \
+                [::whisk::devices::status [simulated] ss {*}$key]
+        }]]
+} -result {1 1 {{pass pass}}}
+
 test devices-narrow {nfet_01v8 at W 0.36 has no bin} -body {
     list [status tt nfet_01v8 0.36 0.15] [status ss nfet_01v8 0.36 0.15] \
         [reason tt nfet_01v8 0.36 0.15]

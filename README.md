@@ -53,12 +53,13 @@ never edited here.
 |---|---|
 | `templates/` | row templates, `sc8t.tcl` (source) |
 | `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers |
-| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL |
+| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL (the domino cells dinv_1 and dnand2_1 have a CDL only) |
 | `char/` | the characteriser, the Liberty, Verilog and datasheet writers, and the layout picture script |
 | `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`, `doc/static`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
 | `block/` | the test block's RTL, its flow configuration, the row-cell chain writer and the master check |
-| `studies/` | the drive comparison and the kit comparison with the hd peers (`make compare-drive`, `make compare`) |
+| `studies/` | the drive comparison and the kit comparison with the hd peers (`make compare-drive`, `make compare`), and the domino operating-point study (`make domino`) |
+| `benches/` | SPICE testbenches of the domino study, plain decks that signoff's `[[bench]]` can run |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `reports/` | short committed reports |
@@ -113,3 +114,17 @@ beside its hd peer at tt and ss. The peer is extracted by `signoff extract` and 
 `char/char.tcl` on the grid of our cell, one target a peer and corner in
 `build/sky130_fd_sc_hd/char/CORNER/CELL/`, and the kit's own Liberty stands
 beside it as a second column.
+
+`make domino` runs the domino operating-point study on the schematics of
+dinv_1 and dnand2_1 (`doc/domino.rst`). Each bench of `benches/domino_*.sp`
+runs at the chosen supply of each corner (tt 0.60 V 25 C, ss 0.54 V 100 C)
+and at 0.30 V, with the cells' CDLs and once more with the keeper devices
+removed, one target a point, variant and bench in
+`build/studies/domino/POINT/VARIANT/BENCH/`. `studies/domino.tcl report`
+writes `build/reports/domino.rst` and fails on any criterion of the plan
+unmet at the chosen supplies, or on an arrival window in the cell table that
+differs from the one measured. `make domino-sweep` runs the same benches
+from 0.30 V to 1.00 V in steps of 50 mV at both corners and writes
+`build/reports/domino_sweep.rst`. CI leaves the sweep out, so
+`reports/domino_sweep.rst` is copied from a run of `make domino-sweep` and
+names the commit it ran at.
