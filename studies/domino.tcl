@@ -215,6 +215,11 @@ proc ::whisk::domino::run {run} {
     variable cells
     lassign [split_run $run] point variant bench
     set where [file join $folder $run]
+
+    # The last run's figures go first, so a deck or PATH fault before
+    # ngspice starts cannot leave them for the report
+    file delete [file join $where figures.txt]
+
     set started [clock milliseconds]
     lassign [simulate $where [deck $bench $point $variant]] output reason
     set values [parse $output [names $bench] $reason]
