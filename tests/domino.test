@@ -364,7 +364,7 @@ test domino-criteria-bare {a bare hold that fails at tt only, or at ss only, pas
     list [bare 0.899 0.95] [bare 0.95 0.899]
 } -result {{1 1} {1 1}}
 
-test domino-criteria-kept {a bare hold that fails at no corner fails at both} -body {
+test domino-criteria-kept {a bare hold of 0.9 VDD or more at both corners fails at both} -body {
     list [bare 0.95 0.95] [bare 0.9 0.9]
 } -result {{0 0} {0 0}}
 
@@ -408,7 +408,7 @@ test domino-arrivals-differ {a cell table arrival under the least window is an o
 } -result {{dinv_1: the cell table gives arrival "50", and the study measured 100 ns}}
 
 test domino-arrivals-table {a cell table arrival that differs is an offence with the study's windows} -body {
-    set saved $::whisk::table::cache
+    set saved [::whisk::table::table]
     dict set ::whisk::table::cache dnand2_1 arrival 20
     try {
         ::whisk::domino::arrivals [figures]
