@@ -163,9 +163,9 @@ $(foreach corner,$(CHAR_CORNERS),$(foreach pair,$(COMPARE_PAIRS),\
 	$(eval $(call peer_corner,$(corner),$(call pair_cell,$(pair)),$(call pair_peer,$(pair))))))
 
 # Domino operating point: the schematics on the study benches, one target
-# for each point, variant and bench. make domino runs the chosen supplies and
-# the lowest and fails on any criterion unmet there; make domino-sweep runs
-# every supply of the sweep, which CI leaves out.
+# for each point, variant and bench. make domino runs the chosen supplies,
+# where it fails on any criterion unmet, and reports the lowest supply; make
+# domino-sweep runs every supply of the sweep, which CI leaves out.
 DOMINO := build/studies/domino
 DOMINO_SOURCES := studies/domino.tcl studies/drive.tcl whisk/table.tcl whisk/spice.tcl whisk/devices.tcl \
 	cells/cells.tcl $(wildcard cells/*/*.cdl) $(wildcard benches/domino_*.sp)
@@ -191,7 +191,7 @@ PYTESTS := $(wildcard tests/test_*.py)
 # Tests that need no build; those that read the characterised cells, the
 # routed block or the studies run after them
 unit:
-	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test comparehand.test'
+	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test comparehand.test dominohand.test'
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
@@ -217,7 +217,7 @@ test:
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
 	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare domino
-	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test'
+	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test dominohand.test'
 	$(STAGE) checkout tests/checkout.sh check $(CHECKOUT_STATE) $(MAKE) -s
 	@$(MAKE) -s pending
 

@@ -20,15 +20,16 @@ Xnandload ynand 0 0 vload vload loadnand whisk_sc8t__inv_1
 
 * Current drawn from VPWR and CLK, the sources at VDD. The first figure is
 * the average over 100 us of evaluation from 10 ns after the CLK edge, the
-* second the average over the second millisecond, once the pull-up gate FP
-* has recovered from the CLKN edge that coupled it below ground.
+* second the average over the tenth millisecond, once the pull-up gate FP
+* has recovered from the CLKN edge that coupled it below ground. FP of
+* dnand2_1 is still 11 mV below ground after 2 ms.
 .control
-tran 100n 2.002m
+tran 100n 10.002m 0 1u
 foreach cell inv nand
   meas tran vpwr avg i(v{$cell}) from=2.01u to=102u
   meas tran clk avg i(v{$cell}clk) from=2.01u to=102u
-  meas tran vpwr_settled avg i(v{$cell}) from=1.002m to=2.002m
-  meas tran clk_settled avg i(v{$cell}clk) from=1.002m to=2.002m
+  meas tran vpwr_settled avg i(v{$cell}) from=9.002m to=10.002m
+  meas tran clk_settled avg i(v{$cell}clk) from=9.002m to=10.002m
   let {$cell}_drawn = -(vpwr + clk)
   let {$cell}_settled = -(vpwr_settled + clk_settled)
 end

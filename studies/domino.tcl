@@ -46,7 +46,7 @@ namespace eval ::whisk::domino {
 # A point is a corner of the domain and a supply, named as tt-0.60
 proc ::whisk::domino::point {name} {
     variable domain
-    if {![regexp {^([a-z]+)-([0-9]+\.[0-9]+)$} $name -> corner supply]} {
+    if {![regexp {^([a-z]+)-([0-9]\.[0-9]{2})$} $name -> corner supply]} {
         error "\"$name\" is not a point (CORNER-SUPPLY, such as tt-0.60)"
     }
     if {![dict exists $domain $corner]} {
@@ -118,8 +118,12 @@ proc ::whisk::domino::netlist {variant} {
         }
         set path [file join $root cells $cell $cell.cdl]
         set dropped [dict create]
-        foreach line [split [contents $path] \n] {
-            if {[regexp {^M(\S+)\s} $line -> device]} {
+
+        # Continuation lines are joined first, so a dropped device leaves
+        # none of its parameters behind
+        set text [regsub -all {\n\+} [contents $path] " "]
+        foreach line [split $text \n] {
+            if {[regexp {^[Mm](\S+)\s} $line -> device]} {
                 foreach name $keepers {
                     if {[string match $name* $device]} {
                         dict incr dropped $name
@@ -289,6 +293,15 @@ proc ::whisk::domino::recall {run} {
     foreach name $expected {
         if {![dict exists $values $name]} {
             error "[relative $path]: no $name"
+        }
+    }
+    set known [names $bench]
+    if {$bench eq "chain"} {
+        lappend known {*}[lmap cell $cells {string cat $cell _delay}]
+    }
+    foreach name [dict keys $values] {
+        if {$name ni $known} {
+            error "[relative $path]: $name is not a figure of the $bench bench"
         }
     }
     return $values
@@ -526,6 +539,9 @@ keeper devices removed."]
             set drawn [figure $values $point bare current $cell]
             set settled [figure $values $point keepers current ${cell}_settled]
             set bare [figure $values $point bare current ${cell}_settled]
+            if {$settled <= 0} {
+                error "$point: the settled current of $cell with its keepers is $settled A, not above zero"
+            }
             lappend table [list $cell $corner $delay \
                 "[format %.3f [figure $values $point keepers oxide ${cell}_fp]] V" \
                 [amps $kept] [amps $drawn] [amps $settled] [amps $bare] \

@@ -23,14 +23,23 @@ proc save {path text} {
 
 # Runs a script with the study reading and writing figures and the report
 # under the given folder
+set digest [::whisk::domino::digest]
+
+# The committed sweep report is taken as fresh there, with the digest of
+# the inputs as they stand
 proc within {folder body} {
-    set saved [list $::whisk::domino::folder $::whisk::domino::reports]
+    set saved [list $::whisk::domino::folder $::whisk::domino::reports $::whisk::domino::sweepreport]
     set ::whisk::domino::folder $folder
     set ::whisk::domino::reports [file join $folder reports]
+    set ::whisk::domino::sweepreport [file join $folder domino_sweep.rst]
+    file mkdir $folder
+    set channel [open $::whisk::domino::sweepreport w]
+    puts $channel ".. Inputs: sha256 $::digest"
+    close $channel
     try {
         uplevel 1 $body
     } finally {
-        lassign $saved ::whisk::domino::folder ::whisk::domino::reports
+        lassign $saved ::whisk::domino::folder ::whisk::domino::reports ::whisk::domino::sweepreport
     }
 }
 
@@ -71,11 +80,11 @@ test domino-point-corner {a corner outside the domino domain is refused} -body {
 } -returnCodes error -result {nokit is not a corner of the domino domain (tt ss)}
 
 test domino-point-garbled {a name that is not CORNER-SUPPLY is refused} -body {
-    lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V} {
+    lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V tt-0.6 tt-0.600} {
         catch {::whisk::domino::point $name} message
         set message
     }
-} -result [lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V} {
+} -result [lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V tt-0.6 tt-0.600} {
     string cat "\"$name\" is not a point (CORNER-SUPPLY, such as tt-0.60)"
 }]
 
@@ -155,6 +164,25 @@ test domino-netlist-nokeeper {a keeper of the cell table that matches no device 
     }
 } -result {3 1 {build/studies/domino/test/root/cells/dinv_1/dinv_1.cdl has no device KP_p,\
     which the cell table names as a keeper}}
+
+test domino-netlist-lowercase {a keeper written as an m line is dropped too} -body {
+    set folder [copied]
+    set path [file join $folder cells dinv_1 dinv_1.cdl]
+    save $path [regsub -line {^MKE_n4 } [contents $path] {mKE_n4 }]
+    rooted $folder {
+        lsearch -all -inline -regexp [split [::whisk::domino::netlist bare] \n] {KE_n}
+    }
+} -result {}
+
+test domino-netlist-continued {a dropped device leaves no continuation line behind} -body {
+    set folder [copied]
+    set path [file join $folder cells dinv_1 dinv_1.cdl]
+    save $path [regsub -line {^(MKP_p .*) l=0.15$} [contents $path] "\\1\n+ l=0.15 m=1"]
+    rooted $folder {
+        list [lsearch -all -inline -regexp [split [::whisk::domino::netlist bare] \n] {^\+|m=1}] \
+            [lsearch -all -inline -regexp [split [::whisk::domino::netlist keepers] \n] {^XMKP_p .* l=0.15 m=1$}]
+    }
+} -match glob -result {{} {{XMKP_p FP Y CLK VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 * l=0.15 m=1}}}
 
 # DECK
 
@@ -238,6 +266,10 @@ test domino-recall-held {a chain low of 0.5 needs no delay} -body {
     dict keys [recalled chain_held.txt tt-0.60/keepers/chain]
 } -result {dinv_1_high dinv_1_low dnand2_1_delay dnand2_1_high dnand2_1_low}
 
+test domino-recall-stray {a name that is not a figure of the bench fails} -body {
+    recalled stray.txt tt-0.60/keepers/hold
+} -returnCodes error -match glob -result {*/figures.txt: dinv_2 is not a figure of the hold bench}
+
 # FIGURES
 
 # Arrival figures of one cell, Y over VDD below the evaluated
@@ -267,6 +299,7 @@ proc figures {{changes {}}} {
             dict set values $point keepers chain ${cell}_high 0.996
             dict set values $point keepers chain ${cell}_delay 2.3e-8
             dict set values $point keepers oxide $cell 1.214
+            dict set values $point keepers oxide ${cell}_fp -0.102
         }
         dict set values $point keepers arrival [dict merge [arrival dinv_1 50] [arrival dnand2_1 50]]
     }
@@ -543,7 +576,7 @@ test domino-main-pass {report writes the report and exits zero when every criter
     within $folder {
         set status [::whisk::domino::main report]
     }
-    list $status [string match "Domino operating point\n*" [contents [file join $folder reports domino.rst]]]
+    list $status [string match "*\nDomino operating point\n*" [contents [file join $folder reports domino.rst]]]
 } -result {0 1} -output "domino: wrote build/studies/domino/test/main/reports/domino.rst\n"
 
 test domino-main-fail {report exits non-zero and names the unmet criterion} -body {
@@ -565,5 +598,13 @@ test domino-main-missing {report stops when a run has no figures} -body {
         ::whisk::domino::main report
     }
 } -returnCodes error -match glob -result {*/main/ss-0.54/bare/current/figures.txt: no such file (run make domino)}
+
+test domino-main-settled {report stops on a settled keeper current of zero} -body {
+    set folder [file join $scratch main]
+    written $folder [figures {{tt-0.60 keepers current dnand2_1_settled} 0}]
+    within $folder {
+        ::whisk::domino::main report
+    }
+} -returnCodes error -result {tt-0.60: the settled current of dnand2_1 with its keepers is 0 A, not above zero}
 
 cleanupTests

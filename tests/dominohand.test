@@ -8,17 +8,13 @@ set scratch [file join $root build studies dominohand]
 set study [file join $root build studies domino tt-0.60]
 set corner {name tt-0.60 process tt vdd 0.60 temp 25}
 
-# The bench averages its second millisecond of evaluation, while FP still
-# recovers from the CLKN edge that coupled it below ground. Run on to the
-# tenth millisecond it reads within 1.5% of the hand figures, but over the
-# second it reads 0.88 (dinv_1) and 0.92 (dnand2_1) of them with the
-# keepers, because FP rising gives charge back to VPWR, and 1.11 and 1.31
-# bare, because FP below ground opens P_p further. The current band passes
-# those with about 15% to spare, while a current twice or half as large
-# reads at least 1.76 or at most 0.66. The ratio of bare to keepers adds
-# the two errors (1.27 and 1.42), and twice or half of it reads at least
-# 2.54 or at most 0.71.
-set bands {current {0.75 1.5} ratio {0.85 1.7}}
+# The bench averages the tenth millisecond of evaluation, once FP has
+# recovered from the CLKN edge that coupled it below ground, and there it
+# reads 0.99 to 1.06 of the hand figures at tt. A band of 0.8 to 1.25 takes
+# that with room for the junction and gmin currents the hand leaves out,
+# while a current or a ratio twice or half as large reads at least 1.98 or
+# at most 0.53.
+set bands {current {0.8 1.25} ratio {0.8 1.25}}
 
 # Chains that carry the settled current, each from the supply to ground
 # and listed as its state and devices. With the keepers, FN sits at CLKN
@@ -244,7 +240,7 @@ test dominohand-limits-sign {a current of zero or below is no figure} -body {
 
 test dominohand-read {the measured case reads back every figure} -body {
     figures [file join $cases keepers.txt] {current.dinv_1_settled current.dnand2_1_settled}
-} -result {current.dinv_1 4.077486e-11 current.dinv_1_settled 3.611759e-14 current.dnand2_1 2.461059e-11 current.dnand2_1_settled 5.863583e-14}
+} -result {current.dinv_1 4.102276e-11 current.dinv_1_settled 4.365827e-14 current.dnand2_1 2.475697e-11 current.dnand2_1_settled 6.664637e-14}
 
 foreach {name file message} {
     missing absent.txt {*absent.txt: no such file (run make domino)}
@@ -261,13 +257,14 @@ foreach {name file message} {
 
 foreach cell [dict keys $chains] {
     test dominohand-$cell "settled currents of $cell at [dict get $corner name] lie within the hand bands" -body {
-        set found [compare $cell [file join $study keepers figures.txt] [file join $study bare figures.txt] [hand]]
+        set found [compare $cell [file join $study keepers current figures.txt] [file join $study bare current figures.txt] [hand]]
         puts "dominohand: $cell at [dict get $corner name]: $found"
         set found within
     } -result within
 }
 
-# The measured case holds the current bench's figures at 8d477d1, and each
+# The measured case holds the current bench's figures at tt 0.60 V with its
+# tenth-millisecond window, and each
 # moved case has one of them twice or half as large.
 foreach cell [dict keys $chains] {
     test dominohand-case-$cell "the measured case of $cell lies within the hand bands" -body {
