@@ -23,9 +23,9 @@ Xnandmid ynand1 0 0 vpwr vpwr anand2 whisk_sc8t__inv_1
 Xnand2 anand2 anand2 clk clkn 0 0 vpwr vpwr ynand2 whisk_sc8t__dnand2_1
 Xnandload ynand2 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
 
-* Low: the higher Y of the second stage at the end of the two evaluations
-* with data. High: its lowest in the precharges that follow them and over
-* the third cycle. Delay: CLK rise to the fall of that Y in the second
+* Fall: the share of VDD by which Y of the second stage fell at the end of
+* both evaluations with data, taken at the higher Y. High: its lowest in the
+* precharges that follow them and over the third cycle. Delay: CLK rise to the fall of that Y in the second
 * cycle, printed only where the second stage fell.
 .control
 tran 2n 6u
@@ -38,10 +38,10 @@ meas tran end2 find v(yinv2) at=3.999u
 meas tran pre1 find v(yinv2) at=2.999u
 meas tran pre2 find v(yinv2) at=4.999u
 meas tran third min v(yinv2) from=5u to=6u
-let dinv_1_low = (end1 + end2 + abs(end1 - end2)) / 2 / supply
+let dinv_1_fall = 1 - (end1 + end2 + abs(end1 - end2)) / 2 / supply
 let lowest = (pre1 + pre2 - abs(pre1 - pre2)) / 2
 let dinv_1_high = (lowest + third - abs(lowest - third)) / 2 / supply
-print dinv_1_low dinv_1_high
+print dinv_1_fall dinv_1_high
 if end2 < half
   meas tran inv_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(yinv2) val=$&half td=2.5u fall=1
   let dinv_1_delay = inv_delay
@@ -54,10 +54,10 @@ meas tran end2 find v(ynand2) at=3.999u
 meas tran pre1 find v(ynand2) at=2.999u
 meas tran pre2 find v(ynand2) at=4.999u
 meas tran third min v(ynand2) from=5u to=6u
-let dnand2_1_low = (end1 + end2 + abs(end1 - end2)) / 2 / supply
+let dnand2_1_fall = 1 - (end1 + end2 + abs(end1 - end2)) / 2 / supply
 let lowest = (pre1 + pre2 - abs(pre1 - pre2)) / 2
 let dnand2_1_high = (lowest + third - abs(lowest - third)) / 2 / supply
-print dnand2_1_low dnand2_1_high
+print dnand2_1_fall dnand2_1_high
 if end2 < half
   meas tran nand_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(ynand2) val=$&half td=2.5u fall=1
   let dnand2_1_delay = nand_delay

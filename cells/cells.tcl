@@ -3,11 +3,13 @@
 # gate's state.
 #
 # Arrival is the latest data edge after CLK rise that a domino cell still
-# evaluates, in ns, set by the operating-point study with CLKN driven by
-# dclkdrv_1. It is more than a vector rule: the characteriser writes it into
-# Liberty as a data-to-CLK constraint and into Verilog as a timing check
-# that drives Y to X, so a chain whose later stages arrive too late fails
-# in timing and in simulation.
+# evaluates, in ns, as the operating-point study measures it at the slower
+# of the domain's corners (make domino fails when the two differ). The
+# study drives CLKN from an ideal source until dclkdrv_1 exists, which can
+# shorten the window. It is more than a vector rule: the characteriser
+# writes it into Liberty as a data-to-CLK constraint and into Verilog as a
+# timing check that drives Y to X, so a chain whose later stages arrive too
+# late fails in timing and in simulation.
 
 set cells {
     inv_1 {

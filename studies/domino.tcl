@@ -35,6 +35,7 @@ namespace eval ::whisk::domino {
     # CRITERIA
     variable oxide 1.8                  ;# V across any gate oxide
     variable low 0.1                    ;# of VDD, an evaluated Y
+    variable fall 0.9                   ;# of VDD, the fall of an evaluated chain
     variable high 0.9                   ;# of VDD, a held or precharged Y
     variable ratio 100                  ;# supply current, bare over keepers
 
@@ -192,7 +193,7 @@ proc ::whisk::domino::names {bench} {
                 }
             }
             chain {
-                lappend names ${cell}_low ${cell}_high
+                lappend names ${cell}_fall ${cell}_high
             }
             default {
                 error "\"$bench\" is not a bench of the study"
@@ -243,7 +244,7 @@ proc ::whisk::domino::run {run} {
             }
             if {[llength $found]} {
                 dict set values $name [::whisk::devices::number [lindex $found 1]]
-            } elseif {[dict get $values ${cell}_low] < 0.5} {
+            } elseif {[dict get $values ${cell}_fall] > 0.5} {
                 error "$run: the second $cell stage fell and printed no $name"
             }
         }
@@ -285,7 +286,7 @@ proc ::whisk::domino::recall {run} {
     set expected [names $bench]
     if {$bench eq "chain"} {
         foreach cell $cells {
-            if {[dict exists $values ${cell}_low] && [dict get $values ${cell}_low] < 0.5} {
+            if {[dict exists $values ${cell}_fall] && [dict get $values ${cell}_fall] > 0.5} {
                 lappend expected ${cell}_delay
             }
         }
@@ -348,7 +349,7 @@ proc ::whisk::domino::criteria {values} {
     variable domain
     variable cells
     variable oxide
-    variable low
+    variable fall
     variable high
     variable ratio
     set rows {}
@@ -360,10 +361,10 @@ proc ::whisk::domino::criteria {values} {
             lappend rows [list oxide $cell $corner [format %.3f $across] "<= $oxide V" \
                 [expr {$across <= $oxide}]]
 
-            set fallen [figure $values $point keepers chain ${cell}_low]
+            set fallen [figure $values $point keepers chain ${cell}_fall]
             set held [figure $values $point keepers chain ${cell}_high]
-            lappend rows [list "chain evaluates" $cell $corner [fraction $fallen] "<= $low VDD" \
-                [expr {$fallen <= $low}]]
+            lappend rows [list "chain evaluates" $cell $corner [fraction $fallen] ">= $fall VDD" \
+                [expr {$fallen >= $fall}]]
             lappend rows [list "chain precharges" $cell $corner [fraction $held] ">= $high VDD" \
                 [expr {$held >= $high}]]
 
@@ -584,7 +585,7 @@ is the latest delay before the first that leaves Y above 0.1 VDD." \
     set table {}
     foreach cell $cells {
         lappend table [list $cell \
-            [fraction [figure $values $point keepers chain ${cell}_low]] \
+            [fraction [figure $values $point keepers chain ${cell}_fall]] \
             [fraction [figure $values $point keepers chain ${cell}_high]] \
             [fraction [figure $values $point keepers arrival ${cell}_0ns] 2] \
             [format %.3f [figure $values $point keepers hold $cell]] \
@@ -592,7 +593,7 @@ is the latest delay before the first that leaves Y above 0.1 VDD." \
     }
     lappend parts [heading "At [format %.2f $supply] V" -] \
         "Figures over VDD at $corner [format %.2f $supply] V and [dict get $domain $corner temp] C." \
-        [::whisk::drive::table_text {cell "chain low" "chain high" "Y, data at 0 ns" "hold" "hold, bare"} $table]
+        [::whisk::drive::table_text {cell "chain fall" "chain high" "Y, data at 0 ns" "hold" "hold, bare"} $table]
 
     return "[join $parts \n\n]\n"
 }
@@ -606,8 +607,8 @@ proc ::whisk::domino::sweepreport {values} {
         [heading "Domino supply sweep" =] \
         "Every bench of the operating-point study at each supply, with the\
 schematics of [join $cells { and }] and CLK and CLKN from ideal sources. Chain\
-figures are the second stage's Y over VDD, low at the end of evaluation and\
-high at the end of precharge. The current ratio is bare over keepers,\
+figures are shares of VDD: how far the second stage's Y fell by the end of\
+evaluation, and how high it stood after precharge and with data low. The current ratio is bare over keepers,\
 averaged over 100 us of evaluation."]
     foreach cell $cells {
         set table {}
@@ -619,7 +620,7 @@ averaged over 100 us of evaluation."]
                 set latest [window $values $point $cell]
                 lappend table [list $corner [format %.2f $supply] \
                     [format %.3f [figure $values $point keepers oxide $cell]] \
-                    [fraction [figure $values $point keepers chain ${cell}_low]] \
+                    [fraction [figure $values $point keepers chain ${cell}_fall]] \
                     [fraction [figure $values $point keepers chain ${cell}_high]] \
                     [format %.3f [figure $values $point keepers hold $cell]] \
                     [format %.3f [figure $values $point bare hold $cell]] \
@@ -628,7 +629,7 @@ averaged over 100 us of evaluation."]
             }
         }
         lappend parts [heading $cell -] [::whisk::drive::table_text \
-            {corner "VDD, V" "oxide, V" "chain low" "chain high" hold "hold, bare" "current ratio" window} \
+            {corner "VDD, V" "oxide, V" "chain fall" "chain high" hold "hold, bare" "current ratio" window} \
             $table]
     }
     return "[join $parts \n\n]\n"

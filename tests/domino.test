@@ -258,13 +258,13 @@ test domino-recall-fell {a chain that fell is read with its delays} -body {
     format %.3e [dict get [recalled chain_fell.txt tt-0.60/keepers/chain] dinv_1_delay]
 } -result 2.315e-08
 
-test domino-recall-delay {a chain low of 0.499 without its delay fails} -body {
+test domino-recall-delay {a chain fall of 0.501 without its delay fails} -body {
     recalled chain_nodelay.txt tt-0.60/keepers/chain
 } -returnCodes error -match glob -result {*/figures.txt: no dinv_1_delay}
 
-test domino-recall-held {a chain low of 0.5 needs no delay} -body {
+test domino-recall-held {a chain fall of 0.5 needs no delay} -body {
     dict keys [recalled chain_held.txt tt-0.60/keepers/chain]
-} -result {dinv_1_high dinv_1_low dnand2_1_delay dnand2_1_high dnand2_1_low}
+} -result {dinv_1_fall dinv_1_high dnand2_1_delay dnand2_1_fall dnand2_1_high}
 
 test domino-recall-stray {a name that is not a figure of the bench fails} -body {
     recalled stray.txt tt-0.60/keepers/hold
@@ -295,7 +295,7 @@ proc figures {{changes {}}} {
             dict set values $point keepers current ${cell}_settled 1.2e-10
             dict set values $point bare current $cell 1e-7
             dict set values $point bare current ${cell}_settled 2.4e-7
-            dict set values $point keepers chain ${cell}_low 0.013
+            dict set values $point keepers chain ${cell}_fall 0.987
             dict set values $point keepers chain ${cell}_high 0.996
             dict set values $point keepers chain ${cell}_delay 2.3e-8
             dict set values $point keepers oxide $cell 1.214
@@ -363,9 +363,9 @@ test domino-criteria-oxide {an oxide figure of 1.8 V passes and 1.801 V fails} -
     }
 } -result {1 0}
 
-test domino-criteria-low {a chain low of 0.1 VDD passes and 0.101 fails} -body {
-    lmap value {0.1 0.101} {
-        verdict [figures [list {tt-0.60 keepers chain dinv_1_low} $value]] "chain evaluates" dinv_1 tt
+test domino-criteria-fall {a chain fall of 0.9 VDD passes and 0.899 fails} -body {
+    lmap value {0.9 0.899} {
+        verdict [figures [list {tt-0.60 keepers chain dinv_1_fall} $value]] "chain evaluates" dinv_1 tt
     }
 } -result {1 0}
 
