@@ -1,6 +1,9 @@
 * domino current: current that dinv_1 and dnand2_1 draw in evaluation with the inputs low
 
-.option gmin=1e-15
+* Gear integration, because the trapezoidal rule rings in the source
+* currents at the 1 us steps of the settled window, which moved that figure
+* by half at tt 0.62 V
+.option gmin=1e-15 method=gear
 
 * CELLS, EACH ON ITS OWN SUPPLY AND CLOCKS, CLK RISING AT 2 US
 Vinv vinv 0 {vdd}

@@ -72,42 +72,42 @@ proc rooted {folder body} {
 # POINTS
 
 test domino-point-good {a point takes the process and temperature of its corner} -body {
-    list [::whisk::domino::point tt-0.60] [::whisk::domino::point ss-0.45]
-} -result {{process tt temp 25 vdd 0.60 name tt} {process ss temp 100 vdd 0.45 name ss}}
+    list [::whisk::domino::point tt-0.62] [::whisk::domino::point ss-0.45]
+} -result {{process tt temp 25 vdd 0.62 name tt} {process ss temp 100 vdd 0.45 name ss}}
 
 test domino-point-corner {a corner outside the domino domain is refused} -body {
     ::whisk::domino::point nokit-0.60
 } -returnCodes error -result {nokit is not a corner of the domino domain (tt ss)}
 
 test domino-point-garbled {a name that is not CORNER-SUPPLY is refused} -body {
-    lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V tt-0.6 tt-0.600} {
+    lmap name {tt_0.60 tt-60 TT-0.60 tt-0.62V tt-0.6 tt-0.620} {
         catch {::whisk::domino::point $name} message
         set message
     }
-} -result [lmap name {tt_0.60 tt-60 TT-0.60 tt-0.60V tt-0.6 tt-0.600} {
-    string cat "\"$name\" is not a point (CORNER-SUPPLY, such as tt-0.60)"
+} -result [lmap name {tt_0.60 tt-60 TT-0.60 tt-0.62V tt-0.6 tt-0.620} {
+    string cat "\"$name\" is not a point (CORNER-SUPPLY, such as tt-0.62)"
 }]
 
 test domino-points {make domino runs the chosen supplies and the lowest, seven runs a point} -body {
     set runs [::whisk::domino::runs [::whisk::domino::points]]
     list [::whisk::domino::points] [llength $runs] [lrange $runs 0 6]
-} -result {{tt-0.60 ss-0.54 tt-0.30} 21 {tt-0.60/keepers/hold tt-0.60/bare/hold\
-    tt-0.60/keepers/current tt-0.60/bare/current tt-0.60/keepers/arrival\
-    tt-0.60/keepers/chain tt-0.60/keepers/oxide}}
+} -result {{tt-0.62 ss-0.56 tt-0.30} 21 {tt-0.62/keepers/hold tt-0.62/bare/hold\
+    tt-0.62/keepers/current tt-0.62/bare/current tt-0.62/keepers/arrival\
+    tt-0.62/keepers/chain tt-0.62/keepers/oxide}}
 
 test domino-run-bench {a run of a bench the study does not have is refused} -body {
-    ::whisk::domino::run tt-0.60/keepers/leakage
+    ::whisk::domino::run tt-0.62/keepers/leakage
 } -returnCodes error -result {"leakage" is not a bench of the study (hold current arrival chain oxide)}
 
 test domino-run-variant {a run of a variant its bench does not have is refused} -body {
-    list [catch {::whisk::domino::run tt-0.60/bare/chain} message] $message \
-        [catch {::whisk::domino::run tt-0.60/weak/hold} message] $message
+    list [catch {::whisk::domino::run tt-0.62/bare/chain} message] $message \
+        [catch {::whisk::domino::run tt-0.62/weak/hold} message] $message
 } -result {1 {the chain bench does not run bare} 1 {the hold bench does not run weak}}
 
 test domino-run-garbled {a run name of other than three parts, or of a bad point, is refused} -body {
-    list [catch {::whisk::domino::run tt-0.60/hold} message] $message \
+    list [catch {::whisk::domino::run tt-0.62/hold} message] $message \
         [catch {::whisk::domino::run nokit-0.60/keepers/hold} message] $message
-} -result {1 {"tt-0.60/hold" is not a run (POINT/VARIANT/BENCH)}\
+} -result {1 {"tt-0.62/hold" is not a run (POINT/VARIANT/BENCH)}\
     1 {nokit is not a corner of the domino domain (tt ss)}}
 
 # NETLIST
@@ -187,12 +187,12 @@ test domino-netlist-continued {a dropped device leaves no continuation line behi
 # DECK
 
 test domino-deck-point {a deck opens with its title, then the models, temperature and supply of the point} -body {
-    set lines [split [::whisk::domino::deck hold [::whisk::domino::point ss-0.54] keepers] \n]
+    set lines [split [::whisk::domino::deck hold [::whisk::domino::point ss-0.56] keepers] \n]
     set models [lindex $lines 1]
     list [lindex $lines 0] [expr {$models eq ".lib [::whisk::devices::library] ss"}] \
         [file tail [lindex $models 1]] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
 } -result {{* domino hold: Y of dinv_1 and dnand2_1 over 100 us of evaluation with the inputs low}\
-    1 sky130.lib.spice {.temp 100} {.param vdd=0.54} {* inv_1: Y = !A}}
+    1 sky130.lib.spice {.temp 100} {.param vdd=0.56} {* inv_1: Y = !A}}
 
 test domino-deck-tt {the typical point runs the tt models at 25 C} -body {
     lrange [split [::whisk::domino::deck chain [::whisk::domino::point tt-0.30] keepers] \n] 2 3
@@ -200,9 +200,9 @@ test domino-deck-tt {the typical point runs the tt models at 25 C} -body {
 
 test domino-deck-gmin {every deck of the study sets gmin once} -body {
     dict map {bench variants} $::whisk::domino::benches {
-        set lines [split [::whisk::domino::deck $bench [::whisk::domino::point tt-0.60] \
+        set lines [split [::whisk::domino::deck $bench [::whisk::domino::point tt-0.62] \
             [lindex $variants end]] \n]
-        llength [lsearch -all -exact $lines ".option gmin=1e-15"]
+        llength [lsearch -all -regexp $lines {^\.option gmin=1e-15( |$)}]
     }
 } -result {hold 1 current 1 arrival 1 chain 1 oxide 1}
 
@@ -211,7 +211,7 @@ test domino-deck-title {a bench whose first line is not a title is an error} -bo
     set path [file join $folder benches domino_hold.sp]
     save $path [join [lrange [split [contents $path] \n] 1 end] \n]
     rooted $folder {
-        ::whisk::domino::deck hold [::whisk::domino::point tt-0.60] keepers
+        ::whisk::domino::deck hold [::whisk::domino::point tt-0.62] keepers
     }
 } -returnCodes error -result {build/studies/domino/test/root/benches/domino_hold.sp has no title line}
 
@@ -231,43 +231,43 @@ proc recalled {name run} {
 }
 
 test domino-recall-good {every figure of the bench is read} -body {
-    recalled hold.txt ss-0.54/bare/hold
+    recalled hold.txt ss-0.56/bare/hold
 } -result {dinv_1 0.9871 dnand2_1 0.9795}
 
 test domino-recall-missing-file {a run without figures.txt fails} -body {
-    recalled "" tt-0.60/keepers/hold
-} -returnCodes error -match glob -result {*/recall/tt-0.60/keepers/hold/figures.txt: no such file (run make domino)}
+    recalled "" tt-0.62/keepers/hold
+} -returnCodes error -match glob -result {*/recall/tt-0.62/keepers/hold/figures.txt: no such file (run make domino)}
 
 test domino-recall-garbled {a line that does not parse fails, quoting it} -body {
-    recalled garbled.txt tt-0.60/keepers/hold
+    recalled garbled.txt tt-0.62/keepers/hold
 } -returnCodes error -match glob -result {*/figures.txt:2: cannot read "hold.dnand2_1 0.97#95"}
 
 test domino-recall-other {a line of another bench fails} -body {
-    recalled other.txt tt-0.60/keepers/hold
+    recalled other.txt tt-0.62/keepers/hold
 } -returnCodes error -match glob -result {*/figures.txt:2: cannot read "oxide.dnand2_1 1.214"}
 
 test domino-recall-twice {a name given twice fails} -body {
-    recalled twice.txt tt-0.60/keepers/hold
+    recalled twice.txt tt-0.62/keepers/hold
 } -returnCodes error -match glob -result {*/figures.txt:3: dinv_1 given twice}
 
 test domino-recall-name {a missing name fails} -body {
-    recalled missing.txt tt-0.60/keepers/hold
+    recalled missing.txt tt-0.62/keepers/hold
 } -returnCodes error -match glob -result {*/figures.txt: no dnand2_1}
 
 test domino-recall-fell {a chain that fell is read with its delays} -body {
-    format %.3e [dict get [recalled chain_fell.txt tt-0.60/keepers/chain] dinv_1_delay]
+    format %.3e [dict get [recalled chain_fell.txt tt-0.62/keepers/chain] dinv_1_delay]
 } -result 2.315e-08
 
 test domino-recall-delay {a chain fall of 0.501 without its delay fails} -body {
-    recalled chain_nodelay.txt tt-0.60/keepers/chain
+    recalled chain_nodelay.txt tt-0.62/keepers/chain
 } -returnCodes error -match glob -result {*/figures.txt: no dinv_1_delay}
 
 test domino-recall-held {a chain fall of 0.5 needs no delay} -body {
-    dict keys [recalled chain_held.txt tt-0.60/keepers/chain]
+    dict keys [recalled chain_held.txt tt-0.62/keepers/chain]
 } -result {dinv_1_fall dinv_1_high dnand2_1_delay dnand2_1_fall dnand2_1_high}
 
 test domino-recall-stray {a name that is not a figure of the bench fails} -body {
-    recalled stray.txt tt-0.60/keepers/hold
+    recalled stray.txt tt-0.62/keepers/hold
 } -returnCodes error -match glob -result {*/figures.txt: dinv_2 is not a figure of the hold bench}
 
 # FIGURES
@@ -324,9 +324,9 @@ proc verdict {values criterion cell corner} {
 proc window {fractions} {
     set values {}
     foreach delay $::whisk::domino::arrivals fraction $fractions {
-        dict set values tt-0.60 keepers arrival dinv_1_${delay}ns $fraction
+        dict set values tt-0.62 keepers arrival dinv_1_${delay}ns $fraction
     }
-    ::whisk::domino::window $values tt-0.60 dinv_1
+    ::whisk::domino::window $values tt-0.62 dinv_1
 }
 
 test domino-window-latest {the window is the latest arrival before the first miss} -body {
@@ -347,8 +347,8 @@ test domino-window-none {data at CLK rise that does not evaluate gives -1} -body
 } -result -1
 
 test domino-window-missing {a missing arrival figure is an error} -body {
-    ::whisk::domino::window [dict remove [figures] ss-0.54] ss-0.54 dinv_1
-} -returnCodes error -result {no arrival.dinv_1_0ns of ss-0.54 keepers}
+    ::whisk::domino::window [dict remove [figures] ss-0.56] ss-0.56 dinv_1
+} -returnCodes error -result {no arrival.dinv_1_0ns of ss-0.56 keepers}
 
 # CRITERIA
 
@@ -359,37 +359,37 @@ test domino-criteria-good {every row passes on figures within every bound} -body
 
 test domino-criteria-oxide {an oxide figure of 1.8 V passes and 1.801 V fails} -body {
     lmap value {1.8 1.801} {
-        verdict [figures [list {ss-0.54 keepers oxide dnand2_1} $value]] oxide dnand2_1 ss
+        verdict [figures [list {ss-0.56 keepers oxide dnand2_1} $value]] oxide dnand2_1 ss
     }
 } -result {1 0}
 
 test domino-criteria-fall {a chain fall of 0.9 VDD passes and 0.899 fails} -body {
     lmap value {0.9 0.899} {
-        verdict [figures [list {tt-0.60 keepers chain dinv_1_fall} $value]] "chain evaluates" dinv_1 tt
+        verdict [figures [list {tt-0.62 keepers chain dinv_1_fall} $value]] "chain evaluates" dinv_1 tt
     }
 } -result {1 0}
 
 test domino-criteria-high {a chain high of 0.9 VDD passes and 0.899 fails} -body {
     lmap value {0.9 0.899} {
-        verdict [figures [list {ss-0.54 keepers chain dinv_1_high} $value]] "chain precharges" dinv_1 ss
+        verdict [figures [list {ss-0.56 keepers chain dinv_1_high} $value]] "chain precharges" dinv_1 ss
     }
 } -result {1 0}
 
 test domino-criteria-cut {a keeper current cut of 100 passes and 99.9 fails} -body {
     lmap value {1e-8 9.99e-9} {
-        verdict [figures [list {tt-0.60 bare current dnand2_1} $value]] "keeper current cut" dnand2_1 tt
+        verdict [figures [list {tt-0.62 bare current dnand2_1} $value]] "keeper current cut" dnand2_1 tt
     }
 } -result {1 0}
 
 test domino-criteria-hold {a hold of 0.9 VDD passes and 0.899 fails} -body {
     lmap value {0.9 0.899} {
-        verdict [figures [list {ss-0.54 keepers hold dinv_1} $value]] hold dinv_1 ss
+        verdict [figures [list {ss-0.56 keepers hold dinv_1} $value]] hold dinv_1 ss
     }
 } -result {1 0}
 
 # The verdicts of the bare hold rows of dinv_1 at tt and ss
 proc bare {tt ss} {
-    set values [figures [list {tt-0.60 bare hold dinv_1} $tt {ss-0.54 bare hold dinv_1} $ss]]
+    set values [figures [list {tt-0.62 bare hold dinv_1} $tt {ss-0.56 bare hold dinv_1} $ss]]
     list [verdict $values "hold fails bare" dinv_1 tt] [verdict $values "hold fails bare" dinv_1 ss]
 }
 
@@ -403,24 +403,24 @@ test domino-criteria-kept {a bare hold of 0.9 VDD or more at both corners fails 
 
 test domino-criteria-current {a keeper current of zero or below is an error} -body {
     lmap value {0 -1e-12} {
-        catch {::whisk::domino::criteria [figures [list {ss-0.54 keepers current dinv_1} $value]]} message
+        catch {::whisk::domino::criteria [figures [list {ss-0.56 keepers current dinv_1} $value]]} message
         set message
     }
-} -result {{ss-0.54: the current of dinv_1 with its keepers is 0 A, not above zero}\
-    {ss-0.54: the current of dinv_1 with its keepers is -1e-12 A, not above zero}}
+} -result {{ss-0.56: the current of dinv_1 with its keepers is 0 A, not above zero}\
+    {ss-0.56: the current of dinv_1 with its keepers is -1e-12 A, not above zero}}
 
 test domino-criteria-missing {a missing figure is an error} -body {
     set values [figures]
-    dict unset values tt-0.60 bare hold
+    dict unset values tt-0.62 bare hold
     ::whisk::domino::criteria $values
-} -returnCodes error -result {no hold.dinv_1 of tt-0.60 bare}
+} -returnCodes error -result {no hold.dinv_1 of tt-0.62 bare}
 
 # ARRIVALS
 
 # Figures with the given windows of dinv_1 at tt and ss
 proc windows {tt ss} {
     set values [figures]
-    foreach point {tt-0.60 ss-0.54} window [list $tt $ss] {
+    foreach point {tt-0.62 ss-0.56} window [list $tt $ss] {
         dict for {name value} [arrival dinv_1 $window] {
             dict set values $point keepers arrival $name $value
         }
@@ -503,55 +503,55 @@ proc attempt {run mode log} {
 }
 
 test domino-stub-clean {a clean run writes figures.txt, which recall reads back} -body {
-    lassign [attempt tt-0.60/keepers/hold print hold.out] message written
+    lassign [attempt tt-0.62/keepers/hold print hold.out] message written
     within [file join $scratch runs] {
-        set values [::whisk::domino::recall tt-0.60/keepers/hold]
+        set values [::whisk::domino::recall tt-0.62/keepers/hold]
     }
-    list $message $written $values [file exists [file join $scratch runs tt-0.60/keepers/hold deck.sp]]
+    list $message $written $values [file exists [file join $scratch runs tt-0.62/keepers/hold deck.sp]]
 } -result {{} 1 {dinv_1 0.9871 dnand2_1 0.9795333} 1}
 
 test domino-stub-crash {a crashed run fails and writes no figures} -body {
-    attempt tt-0.60/keepers/hold crash hold.out
+    attempt tt-0.62/keepers/hold crash hold.out
 } -result {{ngspice was killed by SIGSEGV
 no result for dinv_1, dnand2_1} 0}
 
 test domino-stub-error {an ngspice error line fails the run with every name printed} -body {
-    attempt tt-0.60/keepers/hold print error.out
+    attempt tt-0.62/keepers/hold print error.out
 } -result {{ngspice: Error: no such vector v(ynand)
 ngspice: meas tran nand_low min v(ynand) from=2u to=102u failed!} 0}
 
 test domino-stub-silent {a run that prints nothing fails} -body {
-    attempt tt-0.60/bare/hold silent hold.out
+    attempt tt-0.62/bare/hold silent hold.out
 } -result {{no result for dinv_1, dnand2_1} 0}
 
 test domino-stub-missing {a run without one of its names fails} -body {
-    attempt ss-0.54/keepers/hold print missing.out
+    attempt ss-0.56/keepers/hold print missing.out
 } -result {{no result for dnand2_1} 0}
 
 test domino-stub-fell {a chain that fell keeps the delay it printed} -body {
-    lassign [attempt tt-0.60/keepers/chain print chain_fell.out] message written
+    lassign [attempt tt-0.62/keepers/chain print chain_fell.out] message written
     within [file join $scratch runs] {
-        set values [::whisk::domino::recall tt-0.60/keepers/chain]
+        set values [::whisk::domino::recall tt-0.62/keepers/chain]
     }
     list $message $written [format %.3e [dict get $values dinv_1_delay]] \
         [format %.3e [dict get $values dnand2_1_delay]]
 } -result {{} 1 2.315e-08 3.102e-08}
 
 test domino-stub-delay {a chain that fell without printing its delay fails} -body {
-    attempt tt-0.60/keepers/chain print chain_nodelay.out
-} -result {{tt-0.60/keepers/chain: the second dinv_1 stage fell and printed no dinv_1_delay} 0}
+    attempt tt-0.62/keepers/chain print chain_nodelay.out
+} -result {{tt-0.62/keepers/chain: the second dinv_1 stage fell and printed no dinv_1_delay} 0}
 
 test domino-stub-deck {a run whose deck cannot be written leaves no figures} -body {
     set folder [copied]
     set path [file join $folder benches domino_hold.sp]
     save $path [join [lrange [split [contents $path] \n] 1 end] \n]
     rooted $folder {
-        attempt tt-0.60/keepers/hold print hold.out
+        attempt tt-0.62/keepers/hold print hold.out
     }
 } -result {{build/studies/domino/test/root/benches/domino_hold.sp has no title line} 0}
 
 test domino-stub-path {a run without ngspice on PATH leaves no figures} -body {
-    attempt tt-0.60/keepers/hold absent hold.out
+    attempt tt-0.62/keepers/hold absent hold.out
 } -result {{ngspice is not on PATH} 0}
 
 # MAIN
@@ -581,7 +581,7 @@ test domino-main-pass {report writes the report and exits zero when every criter
 
 test domino-main-fail {report exits non-zero and names the unmet criterion} -body {
     set folder [file join $scratch main]
-    written $folder [figures {{ss-0.54 keepers oxide dnand2_1} 1.801}]
+    written $folder [figures {{ss-0.56 keepers oxide dnand2_1} 1.801}]
     within $folder {
         set status [::whisk::domino::main report]
     }
@@ -593,18 +593,18 @@ domino: dnand2_1 at ss: oxide is 1.801, against <= 1.8 V\n"
 test domino-main-missing {report stops when a run has no figures} -body {
     set folder [file join $scratch main]
     written $folder [figures]
-    file delete [file join $folder ss-0.54 bare current figures.txt]
+    file delete [file join $folder ss-0.56 bare current figures.txt]
     within $folder {
         ::whisk::domino::main report
     }
-} -returnCodes error -match glob -result {*/main/ss-0.54/bare/current/figures.txt: no such file (run make domino)}
+} -returnCodes error -match glob -result {*/main/ss-0.56/bare/current/figures.txt: no such file (run make domino)}
 
 test domino-main-settled {report stops on a settled keeper current of zero} -body {
     set folder [file join $scratch main]
-    written $folder [figures {{tt-0.60 keepers current dnand2_1_settled} 0}]
+    written $folder [figures {{tt-0.62 keepers current dnand2_1_settled} 0}]
     within $folder {
         ::whisk::domino::main report
     }
-} -returnCodes error -result {tt-0.60: the settled current of dnand2_1 with its keepers is 0 A, not above zero}
+} -returnCodes error -result {tt-0.62: the settled current of dnand2_1 with its keepers is 0 A, not above zero}
 
 cleanupTests

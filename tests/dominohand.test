@@ -5,12 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root whisk spice.tcl]
 set cases [file join $root tests cases dominohand]
 set scratch [file join $root build studies dominohand]
-set study [file join $root build studies domino tt-0.60]
-set corner {name tt-0.60 process tt vdd 0.60 temp 25}
+set study [file join $root build studies domino tt-0.62]
+set corner {name tt-0.62 process tt vdd 0.62 temp 25}
 
 # The bench averages the tenth millisecond of evaluation, once FP has
 # recovered from the CLKN edge that coupled it below ground, and there it
-# reads 0.99 to 1.06 of the hand figures at tt. A band of 0.8 to 1.25 takes
+# reads 0.98 to 1.01 of the hand figures at tt. A band of 0.8 to 1.25 takes
 # that with room for the junction and gmin currents the hand leaves out,
 # while a current or a ratio twice or half as large reads at least 1.98 or
 # at most 0.53.
@@ -240,7 +240,7 @@ test dominohand-limits-sign {a current of zero or below is no figure} -body {
 
 test dominohand-read {the measured case reads back every figure} -body {
     figures [file join $cases keepers.txt] {current.dinv_1_settled current.dnand2_1_settled}
-} -result {current.dinv_1 4.102276e-11 current.dinv_1_settled 4.365827e-14 current.dnand2_1 2.475697e-11 current.dnand2_1_settled 6.664637e-14}
+} -result {current.dinv_1 3.956655e-11 current.dinv_1_settled 4.142271e-14 current.dnand2_1 2.426359e-11 current.dnand2_1_settled 6.268488e-14}
 
 foreach {name file message} {
     missing absent.txt {*absent.txt: no such file (run make domino)}
@@ -263,7 +263,7 @@ foreach cell [dict keys $chains] {
     } -result within
 }
 
-# The measured case holds the current bench's figures at tt 0.60 V with its
+# The measured case holds the current bench's figures at tt 0.62 V with its
 # tenth-millisecond window, and each
 # moved case has one of them twice or half as large.
 foreach cell [dict keys $chains] {
