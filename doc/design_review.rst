@@ -35,7 +35,7 @@ Findings of the first review
      - The domino supply and sizes come from a schematic operating-point
        study with a chain bench at both corners.
      - ``benches/domino_chain.sp`` on the schematics of dinv_1 and dnand2_1,
-       run by ``make domino`` at tt 0.60 V and ss 0.54 V in CI. The report
+       run by ``make domino`` at tt 0.62 V and ss 0.56 V in CI. The report
        fails the studies stage when the second stage does not evaluate,
        precharge or hold within the 2 us period (``doc/domino.rst``). With
        ideal clocks and source schematics only. The chain row waits for the

@@ -562,7 +562,7 @@ keeper devices removed."]
         "Chain delay is CLK rise to the fall of the second stage. Lowest FP is the\
 pull-up gate's least voltage over the oxide bench. Current is drawn from VPWR\
 and CLK with the inputs low, averaged over 100 us of evaluation and over its\
-second millisecond (settled)." \
+tenth millisecond (settled)." \
         [::whisk::drive::table_text {cell corner "chain delay" "lowest FP" "100 us, keepers" "100 us, bare" \
             "settled, keepers" "settled, bare" "settled ratio"} $table]
 
@@ -632,14 +632,21 @@ then falls with or without data."]
                 set drawn [figure $values $point bare current $cell]
                 set latest [window $values $point $cell]
                 set hold [figure $values $point keepers hold $cell]
+                set cut -
+                if {$kept > 0} {
+                    set cut [format %.3g [expr {$drawn / $kept}]]
+                }
+                set open -
+                if {$hold >= $high} {
+                    set open [expr {$latest < 0 ? "none" : "$latest ns"}]
+                }
                 lappend table [list $corner [format %.2f $supply] \
                     [format %.3f [figure $values $point keepers oxide $cell]] \
                     [fraction [figure $values $point keepers chain ${cell}_fall]] \
                     [fraction [figure $values $point keepers chain ${cell}_high]] \
                     [format %.3f $hold] \
                     [format %.3f [figure $values $point bare hold $cell]] \
-                    [expr {$kept > 0 ? [format %.3g [expr {$drawn / $kept}]] : "-"}] \
-                    [expr {$hold < $high ? "-" : $latest < 0 ? "none" : "$latest ns"}]]
+                    $cut $open]
             }
         }
         lappend parts [heading $cell -] [::whisk::drive::table_text \

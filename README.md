@@ -117,14 +117,16 @@ beside it as a second column.
 
 `make domino` runs the domino operating-point study on the schematics of
 dinv_1 and dnand2_1 (`doc/domino.rst`). Each bench of `benches/domino_*.sp`
-runs at the chosen supply of each corner (tt 0.60 V 25 C, ss 0.54 V 100 C)
+runs at the chosen supply of each corner (tt 0.62 V 25 C, ss 0.56 V 100 C)
 and at 0.30 V, with the cells' CDLs and once more with the keeper devices
 removed, one target a point, variant and bench in
 `build/studies/domino/POINT/VARIANT/BENCH/`. `studies/domino.tcl report`
 writes `build/reports/domino.rst` and fails on any criterion of the plan
 unmet at the chosen supplies, or on an arrival window in the cell table that
 differs from the one measured. `make domino-sweep` runs the same benches
-from 0.30 V to 1.00 V in steps of 50 mV at both corners and writes
-`build/reports/domino_sweep.rst`. CI leaves the sweep out, so
-`reports/domino_sweep.rst` is copied from a run of `make domino-sweep` and
-names the commit it ran at.
+from 0.30 V to 1.00 V at both corners, in steps of 10 mV from 0.50 to
+0.70 V and of 50 mV elsewhere, and writes `build/reports/domino_sweep.rst`.
+CI leaves the sweep out, so `reports/domino_sweep.rst` is copied from a run
+of `make domino-sweep`. It names the commit it ran at and a digest of the
+schematics and benches, and `make domino` fails when that digest no longer
+matches them.
