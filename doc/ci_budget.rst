@@ -98,6 +98,17 @@ studiestest stage holds the hand checks of both reports, three more ngspice
 runs. The checkout stage runs ``make`` on the finished build and compares
 the checkout with its state before the first stage.
 
+The studies stage now also runs ``make domino``, the domino operating-point
+study on the schematics: 21 ngspice runs of about 10 s, at the two chosen
+supplies and at 0.30 V. In ``.ci/run`` on a clean clone of acb43df on 8
+cores, which ended in SIGNOFF PASS in 463 s, the stage spent 11.78
+core-minutes against 7.89 in the table above, so the study costs about 4 of
+them and the stage stays inside its share of 15. The studiestest stage adds
+the keeper hand check, one more ngspice run. The supply sweep (``make
+domino-sweep``, 434 runs, about 64 core-minutes) is left out of CI, and
+``make domino`` fails when the committed sweep report was made from other
+schematics or benches.
+
 Core-minutes on this host
 -------------------------
 
