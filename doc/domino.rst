@@ -270,8 +270,9 @@ the current is the off current of R_p, E_n and KP_p with VDD across each.
 Bare, E_n holds Y near ground and the current is that of P_p with its gate
 at 0 V. Each device current comes from an operating point of that device
 alone, at the sizes of the CDL. At tt 0.62 V the bench gives 41.4 fA and
-11.2 nA for dinv_1 against 41.5 fA and 11.3 nA by hand. The test fails
-outside 0.8 to 1.25 of the hand figure, for each current and for the ratio.
+11.2 nA for dinv_1 against 41.5 fA and 11.3 nA from the device operating
+points. The test fails outside 0.8 to 1.25 of the calculated figure, for
+each current and for the ratio.
 
 Arrival window
 --------------
