@@ -191,7 +191,7 @@ PYTESTS := $(wildcard tests/test_*.py)
 # Tests that need no build; those that read the characterised cells, the
 # routed block or the studies run after them
 unit:
-	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test comparehand.test dominohand.test'
+	tclsh tests/all.tcl -notfile 'block.test charhand.test drivehand.test comparehand.test dominohand.test dominocheck.test'
 ifneq ($(PYTESTS),)
 	$(PYTHON) -m pytest -q $(PYTESTS)
 endif
@@ -217,7 +217,7 @@ test:
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
 	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare domino
-	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test dominohand.test'
+	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test dominohand.test dominocheck.test'
 	$(STAGE) checkout tests/checkout.sh check $(CHECKOUT_STATE) $(MAKE) -s
 	@$(MAKE) -s pending
 

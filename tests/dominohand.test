@@ -2,11 +2,13 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root whisk spice.tcl]
+source [file join $root studies domino.tcl]
 set cases [file join $root tests cases dominohand]
 set scratch [file join $root build studies dominohand]
-set study [file join $root build studies domino tt-0.62]
-set corner {name tt-0.62 process tt vdd 0.62 temp 25}
+
+# The typical corner of the domino domain at its chosen supply
+set corner [::whisk::domino::point [::whisk::domino::label tt [dict get $::whisk::domino::domain tt vdd]]]
+dict set corner name [::whisk::domino::label tt [dict get $corner vdd]]
 
 # The bench averages the tenth millisecond of evaluation, once FP has
 # recovered from the CLKN edge that coupled it below ground, and there it
@@ -35,31 +37,23 @@ set chains {
 
 # FIGURES
 
-# Figures the study wrote, one "BENCH.NAME VALUE" a line. Every line must
-# parse and every name asked for must be there once.
-proc figures {path names} {
-    set text [::whisk::table::contents $path "run make domino"]
-    set values {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+\.\w+) ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$} $line -> name value]} {
-            error "$path:$number: cannot read \"$line\""
-        }
-        if {[dict exists $values $name]} {
-            error "$path:$number: $name given twice"
-        }
-        dict set values $name $value
+# Figures of the current bench as the study wrote them, or a case put where
+# the study keeps them, both read by the study's own reader
+proc current {variant {case ""}} {
+    set run [dict get $::corner name]/$variant/current
+    if {$case eq ""} {
+        return [::whisk::domino::recall $run]
     }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$path: no $name"
-        }
+    set folder [file join $::scratch cases]
+    file mkdir [file join $folder $run]
+    file copy -force [file join $::cases $case] [file join $folder $run figures.txt]
+    set saved $::whisk::domino::folder
+    set ::whisk::domino::folder $folder
+    try {
+        return [::whisk::domino::recall $run]
+    } finally {
+        set ::whisk::domino::folder $saved
     }
-    return $values
 }
 
 proc judge {bench hand band} {
@@ -77,9 +71,8 @@ proc judge {bench hand band} {
 # Settled figures of a cell against the hand figures, each within its band
 proc compare {cell keepers bare hand} {
     global bands
-    set name current.${cell}_settled
-    set with [dict get [figures $keepers [list $name]] $name]
-    set without [dict get [figures $bare [list $name]] $name]
+    set with [dict get $keepers ${cell}_settled]
+    set without [dict get $bare ${cell}_settled]
     set own [dict get $hand $cell]
     set faults {}
     set found {}
@@ -236,39 +229,22 @@ test dominohand-limits-sign {a current of zero or below is no figure} -body {
     }
 } -result {refused refused refused}
 
-# READER
-
-test dominohand-read {the measured case reads back every figure} -body {
-    figures [file join $cases keepers.txt] {current.dinv_1_settled current.dnand2_1_settled}
-} -result {current.dinv_1 3.956655e-11 current.dinv_1_settled 4.142271e-14 current.dnand2_1 2.426359e-11 current.dnand2_1_settled 6.268488e-14}
-
-foreach {name file message} {
-    missing absent.txt {*absent.txt: no such file (run make domino)}
-    garbled garbled.txt {*garbled.txt:4: cannot read "current.dnand2_1_settled"}
-    unnamed unnamed.txt {*unnamed.txt: no current.dinv_1_settled}
-    twice twice.txt {*twice.txt:3: current.dinv_1 given twice}
-} {
-    test dominohand-read-$name "a figures file that is $name fails the read" -body {
-        figures [file join $cases $file] {current.dinv_1_settled current.dnand2_1_settled}
-    } -returnCodes error -match glob -result $message
-}
-
 # HAND AGAINST BENCH
 
 foreach cell [dict keys $chains] {
     test dominohand-$cell "settled currents of $cell at [dict get $corner name] lie within the hand bands" -body {
-        set found [compare $cell [file join $study keepers current figures.txt] [file join $study bare current figures.txt] [hand]]
+        set found [compare $cell [current keepers] [current bare] [hand]]
         puts "dominohand: $cell at [dict get $corner name]: $found"
         set found within
     } -result within
 }
 
 # The measured case holds the current bench's figures at tt 0.62 V with its
-# tenth-millisecond window, and each
-# moved case has one of them twice or half as large.
+# tenth-millisecond window, and each moved case has one of them twice or
+# half as large.
 foreach cell [dict keys $chains] {
     test dominohand-case-$cell "the measured case of $cell lies within the hand bands" -body {
-        compare $cell [file join $cases keepers.txt] [file join $cases bare.txt] [hand]
+        compare $cell [current keepers keepers.txt] [current bare bare.txt] [hand]
         set found within
     } -result within
 }
@@ -280,7 +256,7 @@ foreach {name keepers bare cell message} {
     bare-halved keepers.txt bare_halved.txt dnand2_1 {dnand2_1 bare: *outside*dnand2_1 ratio: *outside*}
 } {
     test dominohand-case-$name "$cell fails with its figure in $name" -body {
-        compare $cell [file join $cases $keepers] [file join $cases $bare] [hand]
+        compare $cell [current keepers $keepers] [current bare $bare] [hand]
     } -returnCodes error -match glob -result $message
 }
 
