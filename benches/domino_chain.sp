@@ -25,8 +25,8 @@ Xnandload ynand2 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
 
 * Fall: the share of VDD by which Y of the second stage fell at the end of
 * both evaluations with data, taken at the higher Y. High: its lowest in the
-* precharges that follow them and over the third cycle. Delay: CLK rise to the fall of that Y in the second
-* cycle, printed only where the second stage fell.
+* precharges that follow them and over the third cycle. Delay: CLK rise to
+* the fall of that Y in the second cycle, printed only where it fell.
 .control
 tran 2n 6u
 meas tran supply find v(vpwr) at=0.5u

@@ -1,7 +1,7 @@
 * domino hold: Y of dinv_1 and dnand2_1 over 100 us of evaluation with the inputs low
 
 .option gmin=1e-15
-.param start=2u length=100u edge=1n
+.param start=2u edge=1n
 
 * CLOCKS
 Vclk clk 0 pwl(0 0 {start} 0 {start+edge} {vdd})
