@@ -168,7 +168,7 @@ $(foreach corner,$(CHAR_CORNERS),$(foreach pair,$(COMPARE_PAIRS),\
 # domino-sweep runs every supply of the sweep, which CI leaves out.
 DOMINO := build/studies/domino
 DOMINO_SOURCES := studies/domino.tcl studies/drive.tcl whisk/table.tcl whisk/spice.tcl whisk/devices.tcl \
-	cells/cells.tcl $(wildcard cells/*/*.cdl) $(wildcard benches/domino_*.sp)
+	cells/cells.tcl $(shell tclsh studies/domino.tcl inputs)
 DOMINO_RUNS := $(shell tclsh studies/domino.tcl runs)
 DOMINO_SWEEP := $(shell tclsh studies/domino.tcl runs sweep)
 

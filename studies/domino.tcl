@@ -664,6 +664,9 @@ proc ::whisk::domino::main {arguments} {
         points {
             puts [points]
         }
+        inputs {
+            puts [inputs]
+        }
         runs {
             set which [lindex $arguments 1]
             puts [runs [expr {$which eq "sweep" ? [sweeppoints] : [points]}]]
@@ -703,7 +706,7 @@ proc ::whisk::domino::main {arguments} {
             puts "domino: wrote [relative $path]"
         }
         default {
-            error "usage: tclsh studies/domino.tcl points | runs \[sweep\] | run POINT/VARIANT/BENCH | report | sweep-report"
+            error "usage: tclsh studies/domino.tcl points | inputs | runs \[sweep\] | run POINT/VARIANT/BENCH | report | sweep-report"
         }
     }
     return 0
