@@ -168,6 +168,91 @@ namespace eval ::tests::template {
         variant npc [list $npc_low $p_low]
     } -result {}
 
+    # DENSE TEMPLATE
+
+    variable dense_path [file join $root templates sc7t.tcl]
+    variable dense [::whisk::template::load $dense_path]
+
+    proc dense_variant {args} {
+        variable dense
+        ::whisk::template::check dense [dict replace $dense {*}$args]
+        return
+    }
+
+    proc height {band} {
+        return [length [expr {[lindex $band 1] - [lindex $band 0]}]]
+    }
+
+    test template-6.1 {the dense template loads} -body {
+        set template [::whisk::template::load $dense_path]
+        dict get $template library
+    } -result whisk_sc7t
+
+    test template-6.2 {the dense row is seven tracks on its own site} -body {
+        dict with dense {
+            list $site $site_width $row_height [expr {round($row_height / $track_pitch)}] $rail_met1 $rail_li1
+        }
+    } -result {unit7t 0.46 2.38 7 0.34 0.17}
+
+    test template-6.3 {the dense bands, their heights and the gap between them} -body {
+        dict with dense {
+            list $nband $pband [height $nband] [height $pband] \
+                [length [expr {[lindex $pband 0] - [lindex $nband 1]}]]
+        }
+    } -result {{0.235 0.765} {1.365 2.145} 0.5300 0.7800 0.6000}
+
+    # The nMOS band loses 0.12 um from its top and the pMOS band 0.22 um, and
+    # every other edge keeps its distance from the row edge or from the top
+    # of the nMOS band, as in the source template
+    test template-6.4 {every other edge of the dense template keeps its source margin} -body {
+        set lines {}
+        foreach {key index reference} {
+            nband 0 bottom  pband 0 nband   pband 1 top
+            nwell 0 nband   nwell 1 top     nsdm 0 bottom   nsdm 1 nband
+            psdm 0 nband    psdm 1 top      hvtp 0 nband    hvtp 1 top
+            npc 0 nband     npc 1 nband
+        } {
+            set margins {}
+            foreach template [list $base $dense] {
+                set edge [lindex [dict get $template $key] $index]
+                switch -- $reference {
+                    bottom {set from 0}
+                    top {set from [dict get $template row_height]}
+                    nband {set from [lindex [dict get $template nband] 1]}
+                }
+                lappend margins [length [expr {$edge - $from}]]
+            }
+            lappend lines [list $key $index $reference {*}[lsort -unique $margins]]
+        }
+        join $lines \n
+    } -result [join {
+        {nband 0 bottom 0.2350}
+        {pband 0 nband 0.6000}
+        {pband 1 top -0.2350}
+        {nwell 0 nband 0.4200}
+        {nwell 1 top 0.1900}
+        {nsdm 0 bottom -0.1900}
+        {nsdm 1 nband 0.1300}
+        {psdm 0 nband 0.4700}
+        {psdm 1 top 0.1900}
+        {hvtp 0 nband 0.3650}
+        {hvtp 1 top 0.0000}
+        {npc 0 nband 0.0900}
+        {npc 1 nband 0.4600}
+    } \n]
+
+    test template-6.5 {a dense nwell edge one step short of enclosing the pMOS band fails} -body {
+        dense_variant nwell [list [length [expr {[lindex [dict get $dense pband] 0] - $well_over_pdiff + $grid}]] 2.57]
+    } -returnCodes error -match glob -result {template dense: nwell edge * encloses the pMOS band by less than 0.18 um (diff/tap.8)}
+
+    test template-6.6 {a dense npc band one step into the pMOS band fails} -body {
+        dense_variant npc [list 0.855 [length [expr {[lindex [dict get $dense pband] 0] + $grid}]]]
+    } -returnCodes error -match glob -result {template dense: npc * reaches into a diffusion band}
+
+    test template-6.7 {a dense row one step over seven tracks fails} -body {
+        dense_variant row_height [length [expr {[dict get $dense row_height] + $grid}]]
+    } -returnCodes error -match glob -result {template dense: row height * is not a whole number of 0.34 um tracks}
+
     cleanupTests
 }
 namespace delete ::tests::template
