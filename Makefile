@@ -22,7 +22,7 @@ PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/bui
 	cells/cells.tcl templates/sc8t.tcl
 
 .PHONY: all sc8t char datasheet pictures views test unit signoff pending clean probe-licon11
-all: sc8t char datasheet pictures block compare-drive compare domino
+all: sc8t sc7t-cdl char datasheet pictures block compare-drive compare domino
 
 sc8t: $(SC8T_VIEWS)
 
@@ -37,6 +37,21 @@ $(SC8T)/mag/whisk_sc8t__%.mag: cells/$$*/$$*.tcl $(PAINT_SOURCES)
 $(SC8T)/cdl/whisk_sc8t__%.cdl: cells/$$*/$$*.cdl
 	@mkdir -p $(@D)
 	cp $< $@
+
+# DENSE SCHEMATICS
+# Every source CDL, domino cells without a layout too, at the widths of the
+# width rule
+SC7T := build/whisk_sc7t
+SC7T_SCHEMATICS := $(foreach path,$(wildcard cells/*/*.cdl),\
+	$(SC7T)/cdl/whisk_sc7t__$(basename $(notdir $(path))).cdl)
+SCHEMATIC_SOURCES := whisk/schematic.tcl whisk/devices.tcl whisk/table.tcl whisk/template.tcl \
+	whisk/kitrules.tcl templates/sc8t.tcl templates/sc7t.tcl
+
+.PHONY: sc7t-cdl
+sc7t-cdl: $(SC7T_SCHEMATICS)
+
+$(SC7T)/cdl/whisk_sc7t__%.cdl: cells/$$*/$$*.cdl $(SCHEMATIC_SOURCES)
+	tclsh whisk/schematic.tcl $< $@
 
 # CHARACTERISATION
 # Our tables are measured on the netlist that signoff extract writes, the
@@ -97,11 +112,13 @@ $(SC8T)/pictures/whisk_sc8t__%.png: $(SC8T)/mag/whisk_sc8t__%.mag char/picture.p
 		-rd layers=$(KIT_LYP) -rd output=$@ -r char/picture.py
 
 # Copies built views into libs/ and built reports into reports/ for a commit
-views: sc8t char datasheet compare-drive compare domino
+views: sc8t sc7t-cdl char datasheet compare-drive compare domino
 	for view in mag cdl lef lib verilog/static doc/static; do \
 		mkdir -p libs/whisk_sc8t/$$view; \
 		cp $(SC8T)/$$view/*.* libs/whisk_sc8t/$$view/; \
 	done
+	mkdir -p libs/whisk_sc7t/cdl
+	cp $(SC7T_SCHEMATICS) libs/whisk_sc7t/cdl/
 	cp $(REPORTS)/drive_hd.rst $(REPORTS)/compare_hd.rst $(REPORTS)/domino.rst reports/
 
 include block/block.mk

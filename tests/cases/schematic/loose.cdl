@@ -1,0 +1,4 @@
+* loose: devices and no subcircuit
+
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15

@@ -1,0 +1,11 @@
+* twice: two subcircuits in one file
+
+.SUBCKT whisk_sc8t__twice A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+.ENDS whisk_sc8t__twice
+
+.SUBCKT whisk_sc8t__twice A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ENDS whisk_sc8t__twice

@@ -1,0 +1,7 @@
+* unstable: a pfet_01v8_hvt that becomes W 0.42 at L 0.5
+
+.SUBCKT whisk_sc8t__unstable A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.50
+.ENDS whisk_sc8t__unstable
