@@ -313,6 +313,37 @@ test devices-domino {the check covers the domino schematics} -body {
         }]]
 } -result {1 1 {{pass pass}}}
 
+# Every committed dense CDL of a domino cell of the cell table, whichever exist
+test devices-domino-dense {the check covers the dense domino schematics} -body {
+    set paths [lmap path [::whisk::devices::project] {::whisk::table::relative $path}]
+    set dense {}
+    dict for {cell entry} [::whisk::table::table] {
+        set path libs/whisk_sc7t/cdl/whisk_sc7t__$cell.cdl
+        if {[dict get $entry class] eq "domino" && [file exists [file join $root $path]]} {
+            lappend dense $path
+        }
+    }
+    if {![llength $dense]} {
+        error "no dense CDL of a domino cell in libs/whisk_sc7t/cdl"
+    }
+    set failures {}
+    foreach path $dense {
+        if {$path ni $paths} {
+            lappend failures "$path: not in the project's CDL files"
+        }
+        foreach key [dict keys [::whisk::devices::collect [list [file join $root $path]]]] {
+            foreach corner {tt ss} {
+                set status [::whisk::devices::status [simulated] $corner {*}$key]
+                if {$status ne "pass"} {
+                    lappend failures "$path: [::whisk::devices::name $key] at $corner: $status"
+                }
+            }
+        }
+    }
+    list [expr {"libs/whisk_sc7t/cdl/whisk_sc7t__dinv_1.cdl" in $dense}] \
+        [expr {"libs/whisk_sc7t/cdl/whisk_sc7t__dnand2_1.cdl" in $dense}] [join $failures \n]
+} -result {1 1 {}}
+
 test devices-narrow {nfet_01v8 at W 0.36 has no bin} -body {
     list [status tt nfet_01v8 0.36 0.15] [status ss nfet_01v8 0.36 0.15] \
         [reason tt nfet_01v8 0.36 0.15]
