@@ -51,8 +51,8 @@ never edited here.
 
 | folder | contents |
 |---|---|
-| `templates/` | row templates, `sc8t.tcl` (source) |
-| `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers |
+| `templates/` | row templates, `sc8t.tcl` (source) and `sc7t.tcl` (dense) |
+| `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers, the width rule and dense schematic writer (`schematic.tcl`) |
 | `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL (the domino cells dinv_1 and dnand2_1 have a CDL only) |
 | `char/` | the characteriser, the Liberty, Verilog and datasheet writers, and the layout picture script |
 | `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`, `doc/static`) |
@@ -84,6 +84,14 @@ writes one library a corner (`build/whisk_sc8t/lib/whisk_sc8t__tt_025C_1v80.lib`
 the tt library into `verilog/static/`. Tables are 5 input slews (10 ps to
 1.5 ns) by 5 loads (0.5 fF to the largest load), with the kit's units and
 thresholds.
+
+`make sc7t-cdl` writes the dense schematic of every `cells/CELL/CELL.cdl`
+into `build/whisk_sc7t/cdl/whisk_sc7t__CELL.cdl` with `whisk/schematic.tcl`.
+Each device keeps its name, nodes and L, and takes its model and W from the
+width rule (WHISK architecture, section "Width rule"), which scales W by the
+ratio of the two templates' band heights. `make views` copies them into
+`libs/whisk_sc7t/cdl/`, and a unit test holds the copies equal to a fresh
+run.
 
 `make datasheet` writes a datasheet of each cell from the two Liberty files
 and the LEF into `build/whisk_sc8t/doc/static/`, one reStructuredText file a
