@@ -38,7 +38,8 @@ Xnandload ynand2 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
 * precharges that follow them and over the third cycle. Delay: CLK rise to
 * the fall of that Y in the second cycle, printed only where it fell.
 * Rise: CLKN from 20% to 80% of VDD as CLK falls after the third cycle,
-* with every gate on the driver holding Y high.
+* with every gate on the driver holding Y high, printed only where CLKN
+* stood below 20% before the edge and above 80% at the end.
 .control
 tran 2n 7u
 meas tran supply find v(vpwr) at=0.5u
@@ -55,8 +56,14 @@ meas tran third min v(yinv2) from=5u to=6u
 let dinv_1_fall = 1 - (end1 + end2 + abs(end1 - end2)) / 2 / supply
 let lowest = (pre1 + pre2 - abs(pre1 - pre2)) / 2
 let dinv_1_high = (lowest + third - abs(lowest - third)) / 2 / supply
-meas tran dinv_1_rise trig v(invclkn) val=$&low td=5.9u rise=1 targ v(invclkn) val=$&high td=5.9u rise=1
-print dinv_1_fall dinv_1_high dinv_1_rise
+print dinv_1_fall dinv_1_high
+meas tran inv_before find v(invclkn) at=5.999u
+meas tran inv_after find v(invclkn) at=6.999u
+if (inv_before < low) & (inv_after > high)
+  meas tran inv_rise trig v(invclkn) val=$&low td=5.9u rise=1 targ v(invclkn) val=$&high td=5.9u rise=1
+  let dinv_1_rise = inv_rise
+  print dinv_1_rise
+end
 if end2 < half
   meas tran inv_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(yinv2) val=$&half td=2.5u fall=1
   let dinv_1_delay = inv_delay
@@ -72,8 +79,14 @@ meas tran third min v(ynand2) from=5u to=6u
 let dnand2_1_fall = 1 - (end1 + end2 + abs(end1 - end2)) / 2 / supply
 let lowest = (pre1 + pre2 - abs(pre1 - pre2)) / 2
 let dnand2_1_high = (lowest + third - abs(lowest - third)) / 2 / supply
-meas tran dnand2_1_rise trig v(nandclkn) val=$&low td=5.9u rise=1 targ v(nandclkn) val=$&high td=5.9u rise=1
-print dnand2_1_fall dnand2_1_high dnand2_1_rise
+print dnand2_1_fall dnand2_1_high
+meas tran nand_before find v(nandclkn) at=5.999u
+meas tran nand_after find v(nandclkn) at=6.999u
+if (nand_before < low) & (nand_after > high)
+  meas tran nand_rise trig v(nandclkn) val=$&low td=5.9u rise=1 targ v(nandclkn) val=$&high td=5.9u rise=1
+  let dnand2_1_rise = nand_rise
+  print dnand2_1_rise
+end
 if end2 < half
   meas tran nand_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(ynand2) val=$&half td=2.5u fall=1
   let dnand2_1_delay = nand_delay

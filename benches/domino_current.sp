@@ -6,9 +6,10 @@
 .param fanout=8
 
 * CLK rises at 2 us and falls at 10.002 ms. The evaluated copy of each cell
-* takes its data 10 ns after CLK rise, the held copy keeps its inputs low.
+* takes its data 10 ns after CLK rise and drops it with CLK, as the
+* inverter of an earlier stage would. The held copy keeps its inputs low.
 Vclk clk 0 pwl(0 0 2u 0 2.001u {vdd} 10.002m {vdd} 10.003m 0)
-Vdata data 0 pwl(0 0 2.01u 0 2.011u {vdd})
+Vdata data 0 pwl(0 0 2.01u 0 2.011u {vdd} 10.002m {vdd} 10.003m 0)
 Vpwr vpwr 0 {vdd}
 
 * Every pin of a measured cell is fed through a sense source of its own,

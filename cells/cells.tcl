@@ -3,13 +3,18 @@
 # gate's state.
 #
 # Arrival is the latest data edge after CLK rise that a domino cell still
-# evaluates, in ns, as the operating-point study measures it at the slower
-# of the domain's corners (make domino fails when the two differ). The
-# study drives CLKN from an ideal source until dclkdrv_1 exists, which can
-# shorten the window. It is more than a vector rule: the characteriser
-# writes it into Liberty as a data-to-CLK constraint and into Verilog as a
-# timing check that drives Y to X, so a chain whose later stages arrive too
-# late fails in timing and in simulation.
+# evaluates, in ns, the least that the operating-point study measures over
+# the domain's corners and the source and dense schematics, with CLKN from
+# dclkdrv_1 (make domino fails when the two differ). It is more than a
+# vector rule: the characteriser writes it into Liberty as a data-to-CLK
+# constraint and into Verilog as a timing check that drives Y to X, so a
+# chain whose later stages arrive too late fails in timing and in
+# simulation.
+#
+# Fanout is the largest number of domino gates on one dclkdrv_1 that still
+# meets the study's chain criterion at both corners on both schematics.
+# Every study bench places that many, and the characteriser writes it as
+# the max_fanout of the driver's output.
 
 set cells {
     inv_1 {
@@ -125,6 +130,7 @@ set cells {
         domains     {domino}
         release     1
         peer        sky130_fd_sc_hd__clkinv_1
+        fanout      8
     }
 }
 

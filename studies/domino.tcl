@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] whisk table.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] whisk spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] whisk schematic.tcl]
 source [file join [file dirname [file normalize [info script]]] drive.tcl]
 
 namespace eval ::whisk::domino {
@@ -28,6 +29,9 @@ namespace eval ::whisk::domino {
     # CELLS AND BENCHES
     variable cells {dinv_1 dnand2_1}
     variable inverter inv_1
+    variable driver dclkdrv_1
+    variable schematics {sc8t sc7t}     ;# source and width-rule dense
+    variable fanouts {2 4 6 8 10 12 16} ;# gates on one driver, in the sweep
     variable benches {
         hold    {keepers bare}
         current {keepers bare}
@@ -35,6 +39,7 @@ namespace eval ::whisk::domino {
         chain   {keepers}
         oxide   {keepers}
     }
+    variable lowbenches {hold arrival chain}
     variable arrivals {0 1 2 5 10 20 50 100 200 500 1000}    ;# ns after CLK rise
 
     # CRITERIA
@@ -89,18 +94,82 @@ proc ::whisk::domino::sweeppoints {} {
     return $names
 }
 
-# Every (point, variant, bench) the points run, as run names
-proc ::whisk::domino::runs {points} {
+# Every (point, schematic, variant, bench) the points run, as run names,
+# for every bench or those given
+proc ::whisk::domino::runs {points {only ""}} {
     variable benches
+    variable schematics
     set names {}
     foreach point $points {
-        dict for {bench variants} $benches {
-            foreach variant $variants {
-                lappend names $point/$variant/$bench
+        foreach schematic $schematics {
+            dict for {bench variants} $benches {
+                if {$only ne "" && $bench ni $only} {
+                    continue
+                }
+                foreach variant $variants {
+                    lappend names $point/$schematic/$variant/$bench
+                }
             }
         }
     }
     return $names
+}
+
+# Chain runs at other numbers of gates on one driver
+proc ::whisk::domino::fanoutruns {points counts} {
+    variable schematics
+    set names {}
+    foreach point $points {
+        foreach schematic $schematics {
+            foreach count $counts {
+                lappend names $point/$schematic/fanout-$count/chain
+            }
+        }
+    }
+    return $names
+}
+
+# The number of gates on one dclkdrv_1 that the cell table states
+proc ::whisk::domino::fanout {} {
+    variable driver
+    set entry [entry $driver]
+    if {![dict exists $entry fanout] || ![string is integer -strict [dict get $entry fanout]]
+            || [dict get $entry fanout] < 2} {
+        error "the cell table gives $driver no fanout of 2 or more"
+    }
+    return [dict get $entry fanout]
+}
+
+# The step of the fanout list after the stated fanout
+proc ::whisk::domino::beyond {} {
+    variable fanouts
+    set stated [fanout]
+    foreach count $fanouts {
+        if {$count > $stated} {
+            return $count
+        }
+    }
+    error "the fanout list ($fanouts) has no step above the stated $stated"
+}
+
+# The study's own runs: every bench at the chosen supplies, the benches of
+# criterion 5 at the lowest, and the chain one fanout step past the stated
+proc ::whisk::domino::studyruns {} {
+    variable domain
+    variable lowbenches
+    set chosen [lrange [points] 0 end-1]
+    set names [runs $chosen]
+    set lowest [lindex [points] end]
+    if {$lowest ni $chosen} {
+        lappend names {*}[runs [list $lowest] $lowbenches]
+    }
+    lappend names {*}[fanoutruns $chosen [list [beyond]]]
+    return $names
+}
+
+proc ::whisk::domino::sweepruns {} {
+    variable fanouts
+    return [concat [runs [sweeppoints]] [fanoutruns [lrange [points] 0 end-1] $fanouts]]
 }
 
 # NETLISTS
@@ -109,15 +178,20 @@ proc ::whisk::domino::runs {points} {
 # instances of the kit's subcircuits. The bare variant drops every device
 # whose name begins with a keeper of the cell table, so the same bench sees
 # the cell without its keepers.
-proc ::whisk::domino::netlist {variant} {
+proc ::whisk::domino::netlist {schematic variant} {
     variable root
     variable cells
     variable inverter
+    variable driver
+    variable schematics
     if {$variant ni {keepers bare}} {
         error "\"$variant\" is not a variant (keepers or bare)"
     }
+    if {$schematic ni $schematics} {
+        error "\"$schematic\" is not a schematic of the study ($schematics)"
+    }
     set lines {}
-    foreach cell [concat $inverter $cells] {
+    foreach cell [concat $inverter $driver $cells] {
         set keepers {}
         if {$variant eq "bare" && [dict exists [entry $cell] keepers]} {
             set keepers [dict get [entry $cell] keepers]
@@ -127,7 +201,12 @@ proc ::whisk::domino::netlist {variant} {
 
         # Continuation lines are joined first, so a dropped device leaves
         # none of its parameters behind
-        set text [regsub -all {\n\+} [contents $path] " "]
+        if {$schematic eq "sc8t"} {
+            set text [contents $path]
+        } else {
+            set text [::whisk::schematic::dense $path]
+        }
+        set text [regsub -all {\n\+} $text " "]
         foreach line [split $text \n] {
             if {[regexp {^[Mm](\S+)\s} $line -> device]} {
                 foreach name $keepers {
@@ -155,7 +234,10 @@ proc ::whisk::domino::netlist {variant} {
 
 # The bench with the models, corner and cells before its body, as signoff
 # supplies them
-proc ::whisk::domino::deck {bench point variant} {
+# A fanout-N variant is the chain with its cells and keepers at N gates on
+# one driver. Every bench must state the cell table's fanout, and the dense
+# schematic's benches place the whisk_sc7t cells.
+proc ::whisk::domino::deck {bench point schematic variant} {
     variable root
     set path [file join $root benches domino_$bench.sp]
     set text [contents $path]
@@ -164,11 +246,28 @@ proc ::whisk::domino::deck {bench point variant} {
         error "[relative $path] has no title line"
     }
     set body [join [lrange [split $text \n] 1 end] \n]
+
+    set stated [regexp -all -inline -line {^\.param fanout=(\S*)$} $body]
+    if {[llength $stated] != 2} {
+        error "[relative $path] must state the fanout once (.param fanout=N)"
+    }
+    if {[lindex $stated 1] ne [fanout]} {
+        error "[relative $path] states fanout [lindex $stated 1], and the cell table [fanout]"
+    }
+    set cells $variant
+    if {[regexp {^fanout-([0-9]+)$} $variant -> count]} {
+        set cells keepers
+        regsub -line {^\.param fanout=\S*$} $body ".param fanout=$count" body
+    }
+    if {$schematic eq "sc7t"} {
+        set body [string map {whisk_sc8t__ whisk_sc7t__} $body]
+    }
+
     set lines [list $title \
         ".lib [::whisk::devices::library] [dict get $point process]" \
         ".temp [dict get $point temp]" \
         ".param vdd=[dict get $point vdd]" \
-        [netlist $variant] \
+        [netlist $schematic $cells] \
         $body]
     return [join $lines \n]
 }
@@ -190,7 +289,12 @@ proc ::whisk::domino::names {bench} {
                 lappend names $cell ${cell}_fp
             }
             current {
-                lappend names $cell ${cell}_settled
+                lappend names $cell ${cell}_settled ${cell}_evaluated ${cell}_precharge
+                foreach state {held evaluated precharge} {
+                    foreach source {vpwr clk clkn inputs} {
+                        lappend names ${cell}_${state}_$source
+                    }
+                }
             }
             arrival {
                 foreach delay $arrivals {
@@ -210,25 +314,33 @@ proc ::whisk::domino::names {bench} {
 
 proc ::whisk::domino::split_run {run} {
     variable benches
+    variable schematics
     set parts [split $run /]
-    if {[llength $parts] != 3} {
-        error "\"$run\" is not a run (POINT/VARIANT/BENCH)"
+    if {[llength $parts] != 4} {
+        error "\"$run\" is not a run (POINT/SCHEMATIC/VARIANT/BENCH)"
     }
-    lassign $parts name variant bench
+    lassign $parts name schematic variant bench
     set point [point $name]
+    if {$schematic ni $schematics} {
+        error "\"$schematic\" is not a schematic of the study ($schematics)"
+    }
     if {![dict exists $benches $bench]} {
         error "\"$bench\" is not a bench of the study ([dict keys $benches])"
     }
-    if {$variant ni [dict get $benches $bench]} {
+    if {[regexp {^fanout-([0-9]+)$} $variant -> count]} {
+        if {$bench ne "chain" || $count < 2} {
+            error "\"$variant\" runs only the chain, at 2 gates or more"
+        }
+    } elseif {$variant ni [dict get $benches $bench]} {
         error "the $bench bench does not run $variant"
     }
-    return [list $point $variant $bench]
+    return [list $point $schematic $variant $bench]
 }
 
 proc ::whisk::domino::run {run} {
     variable folder
     variable cells
-    lassign [split_run $run] point variant bench
+    lassign [split_run $run] point schematic variant bench
     set where [file join $folder $run]
 
     # The last run's figures go first, so a deck or PATH fault before
@@ -236,21 +348,23 @@ proc ::whisk::domino::run {run} {
     file delete [file join $where figures.txt]
 
     set started [clock milliseconds]
-    lassign [simulate $where [deck $bench $point $variant]] output reason
+    lassign [simulate $where [deck $bench $point $schematic $variant]] output reason
     set values [parse $output [names $bench] $reason]
 
-    # A chain that fell must say how long it took
+    # A chain that fell must say how long it took. CLKN's rise is printed
+    # where CLKN reached 80% of VDD.
     if {$bench eq "chain"} {
         foreach cell $cells {
-            set name ${cell}_delay
-            set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
-            if {[llength $found] > 2} {
-                error "$run: $name printed twice"
-            }
-            if {[llength $found]} {
-                dict set values $name [::whisk::devices::number [lindex $found 1]]
-            } elseif {[dict get $values ${cell}_fall] > 0.5} {
-                error "$run: the second $cell stage fell and printed no $name"
+            foreach name [list ${cell}_delay ${cell}_rise] {
+                set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
+                if {[llength $found] > 2} {
+                    error "$run: $name printed twice"
+                }
+                if {[llength $found]} {
+                    dict set values $name [::whisk::devices::number [lindex $found 1]]
+                } elseif {$name eq "${cell}_delay" && [dict get $values ${cell}_fall] > 0.5} {
+                    error "$run: the second $cell stage fell and printed no $name"
+                }
             }
         }
     }
@@ -269,7 +383,7 @@ proc ::whisk::domino::run {run} {
 proc ::whisk::domino::recall {run} {
     variable folder
     variable cells
-    lassign [split_run $run] point variant bench
+    lassign [split_run $run] point schematic variant bench
     set path [file join $folder $run figures.txt]
     set text [contents $path "run make domino"]
     set values {}
@@ -303,7 +417,9 @@ proc ::whisk::domino::recall {run} {
     }
     set known [names $bench]
     if {$bench eq "chain"} {
-        lappend known {*}[lmap cell $cells {string cat $cell _delay}]
+        foreach cell $cells {
+            lappend known ${cell}_delay ${cell}_rise
+        }
     }
     foreach name [dict keys $values] {
         if {$name ni $known} {
@@ -313,33 +429,34 @@ proc ::whisk::domino::recall {run} {
     return $values
 }
 
-# Every figure of the points as a dict of point, variant, bench and name
-proc ::whisk::domino::gather {points} {
+# Every figure of the runs as a dict of point, schematic, variant, bench
+# and name
+proc ::whisk::domino::gather {runs} {
     set values {}
-    foreach run [runs $points] {
-        lassign [split $run /] point variant bench
-        dict set values $point $variant $bench [recall $run]
+    foreach run $runs {
+        lassign [split $run /] point schematic variant bench
+        dict set values $point $schematic $variant $bench [recall $run]
     }
     return $values
 }
 
 # CRITERIA
 
-proc ::whisk::domino::figure {values point variant bench name} {
-    if {![dict exists $values $point $variant $bench $name]} {
-        error "no $bench.$name of $point $variant"
+proc ::whisk::domino::figure {values point schematic variant bench name} {
+    if {![dict exists $values $point $schematic $variant $bench $name]} {
+        error "no $bench.$name of $point $schematic $variant"
     }
-    return [dict get $values $point $variant $bench $name]
+    return [dict get $values $point $schematic $variant $bench $name]
 }
 
 # The latest arrival on the list before the first one that leaves Y above
 # the evaluated level, in ns, or -1 when data at CLK rise does not evaluate
-proc ::whisk::domino::window {values point cell} {
+proc ::whisk::domino::window {values point schematic cell} {
     variable arrivals
     variable low
     set latest -1
     foreach delay $arrivals {
-        if {[figure $values $point keepers arrival ${cell}_${delay}ns] > $low} {
+        if {[figure $values $point $schematic keepers arrival ${cell}_${delay}ns] > $low} {
             break
         }
         set latest $delay
@@ -347,71 +464,110 @@ proc ::whisk::domino::window {values point cell} {
     return $latest
 }
 
-# One row a criterion, cell and corner: name, cell, corner, figure, bound
-# and pass. The keeperless hold must fail at one corner or more, so its
-# rows pass together.
+# One row a criterion, schematic, cell and corner: name, schematic, cell,
+# corner, figure, bound and pass. The keeperless hold must fail at one
+# corner or more, so its rows pass together.
 proc ::whisk::domino::criteria {values} {
     variable domain
     variable cells
+    variable schematics
     variable oxide
     variable fall
     variable high
     variable ratio
     set rows {}
-    foreach cell $cells {
-        set bare {}
-        dict for {corner settings} $domain {
-            set point [label $corner [dict get $settings vdd]]
-            set across [figure $values $point keepers oxide $cell]
-            lappend rows [list oxide $cell $corner [format %.3f $across] "<= $oxide V" \
-                [expr {$across <= $oxide}]]
+    foreach schematic $schematics {
+        foreach cell $cells {
+            set bare {}
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                set across [figure $values $point $schematic keepers oxide $cell]
+                lappend rows [list oxide $schematic $cell $corner [format %.3f $across] "<= $oxide V" \
+                    [expr {$across <= $oxide}]]
 
-            set fallen [figure $values $point keepers chain ${cell}_fall]
-            set held [figure $values $point keepers chain ${cell}_high]
-            lappend rows [list "chain evaluates" $cell $corner [fraction $fallen] ">= $fall VDD" \
-                [expr {$fallen >= $fall}]]
-            lappend rows [list "chain precharges" $cell $corner [fraction $held] ">= $high VDD" \
-                [expr {$held >= $high}]]
+                set fallen [figure $values $point $schematic keepers chain ${cell}_fall]
+                set held [figure $values $point $schematic keepers chain ${cell}_high]
+                lappend rows [list "chain evaluates" $schematic $cell $corner [fraction $fallen] \
+                    ">= $fall VDD" [expr {$fallen >= $fall}]]
+                lappend rows [list "chain precharges" $schematic $cell $corner [fraction $held] \
+                    ">= $high VDD" [expr {$held >= $high}]]
 
-            set kept [figure $values $point keepers current $cell]
-            set drawn [figure $values $point bare current $cell]
-            if {$kept <= 0} {
-                error "$point: the current of $cell with its keepers is $kept A, not above zero"
+                set kept [figure $values $point $schematic keepers current $cell]
+                set drawn [figure $values $point $schematic bare current $cell]
+                if {$kept <= 0} {
+                    error "$point $schematic: the current of $cell with its keepers is $kept A, not above zero"
+                }
+                set cut [expr {$drawn / $kept}]
+                lappend rows [list "keeper current cut" $schematic $cell $corner [format %.0f $cut] \
+                    ">= $ratio" [expr {$cut >= $ratio}]]
+
+                set hold [figure $values $point $schematic keepers hold $cell]
+                lappend rows [list hold $schematic $cell $corner [format %.3f $hold] ">= $high VDD" \
+                    [expr {$hold >= $high}]]
+                dict set bare $corner [figure $values $point $schematic bare hold $cell]
             }
-            set cut [expr {$drawn / $kept}]
-            lappend rows [list "keeper current cut" $cell $corner [format %.0f $cut] ">= $ratio" \
-                [expr {$cut >= $ratio}]]
-
-            set hold [figure $values $point keepers hold $cell]
-            lappend rows [list hold $cell $corner [format %.3f $hold] ">= $high VDD" \
-                [expr {$hold >= $high}]]
-            dict set bare $corner [figure $values $point bare hold $cell]
-        }
-        set failing 0
-        dict for {corner hold} $bare {
-            if {$hold < $high} {
-                set failing 1
+            set failing 0
+            dict for {corner hold} $bare {
+                if {$hold < $high} {
+                    set failing 1
+                }
             }
-        }
-        dict for {corner hold} $bare {
-            lappend rows [list "hold fails bare" $cell $corner [format %.3f $hold] \
-                "< $high VDD at one corner" $failing]
+            dict for {corner hold} $bare {
+                lappend rows [list "hold fails bare" $schematic $cell $corner [format %.3f $hold] \
+                    "< $high VDD at one corner" $failing]
+            }
         }
     }
     return $rows
 }
 
-# The cell table's arrival must be the least window over the corners
+# The chain at the next fanout step must miss criterion 2 somewhere, or the
+# stated fanout is not the largest. One row a schematic, cell and corner,
+# passing together.
+proc ::whisk::domino::beyondrows {values} {
+    variable domain
+    variable cells
+    variable schematics
+    variable fall
+    variable high
+    set variant fanout-[beyond]
+    set rows {}
+    set failing 0
+    foreach schematic $schematics {
+        foreach cell $cells {
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                set fallen [figure $values $point $schematic $variant chain ${cell}_fall]
+                set held [figure $values $point $schematic $variant chain ${cell}_high]
+                if {$fallen < $fall || $held < $high} {
+                    set failing 1
+                }
+                lappend rows [list $schematic $cell $corner $fallen $held]
+            }
+        }
+    }
+    return [lmap row $rows {
+        lassign $row schematic cell corner fallen held
+        list "chain at fanout [beyond]" $schematic $cell $corner \
+            "[fraction $fallen] / [fraction $held]" "fall or high < 0.9 VDD once" $failing
+    }]
+}
+
+# The cell table's arrival must be the least window over the corners and
+# schematics
 proc ::whisk::domino::arrivals {values} {
     variable domain
     variable cells
+    variable schematics
     set offences {}
     foreach cell $cells {
         set least {}
-        dict for {corner settings} $domain {
-            set latest [window $values [label $corner [dict get $settings vdd]] $cell]
-            if {$least eq "" || $latest < $least} {
-                set least $latest
+        foreach schematic $schematics {
+            dict for {corner settings} $domain {
+                set latest [window $values [label $corner [dict get $settings vdd]] $schematic $cell]
+                if {$least eq "" || $latest < $least} {
+                    set least $latest
+                }
             }
         }
         set stated [dict get [entry $cell] arrival]
@@ -429,10 +585,12 @@ proc ::whisk::domino::inputs {} {
     variable root
     variable cells
     variable inverter
+    variable driver
     set paths {}
-    foreach cell [concat $inverter $cells] {
+    foreach cell [concat $inverter $driver $cells] {
         lappend paths cells/$cell/$cell.cdl
     }
+    lappend paths whisk/schematic.tcl templates/sc8t.tcl templates/sc7t.tcl
     foreach path [lsort [glob -nocomplain -directory [file join $root benches] domino_*.sp]] {
         lappend paths benches/[file tail $path]
     }
@@ -513,73 +671,112 @@ proc ::whisk::domino::write {path text} {
 proc ::whisk::domino::report {values rows} {
     variable domain
     variable cells
+    variable schematics
     variable lowest
     variable arrivals
 
     set parts [list \
         ".. Generated by make domino (studies/domino.tcl) at commit [::whisk::drive::commit]; do not edit." \
         [heading "Domino operating point" =] \
-        "The schematics of [join $cells { and }] (cells/CELL/CELL.cdl) on the benches\
-of benches/, with the models of sky130.lib.spice, CLK and CLKN from ideal\
-sources, gmin 1e-15 and one thread a run. Bare is the same netlist with the\
-keeper devices removed."]
+        "The schematics of [join $cells { and }] on the benches of benches/, with the\
+models of sky130.lib.spice, gmin 1e-15 and one thread a run. sc8t is the\
+source schematic (cells/CELL/CELL.cdl) and sc7t its dense schematic from\
+whisk/schematic.tcl. CLK comes from an ideal source and CLKN from dclkdrv_1\
+with [fanout] gates on it. Bare is the same netlist with the keeper devices\
+removed."]
 
     set table {}
     foreach row $rows {
-        lassign $row name cell corner value bound pass
-        lappend table [list $name $cell $corner $value $bound [expr {$pass ? "pass" : "FAIL"}]]
+        lassign $row name schematic cell corner value bound pass
+        lappend table [list $name $schematic $cell $corner $value $bound [expr {$pass ? "pass" : "FAIL"}]]
     }
     set supplies [join [lmap {corner settings} $domain {
         string cat "$corner [format %.2f [dict get $settings vdd]] V [dict get $settings temp] C"
     }] ", "]
-    lappend parts [heading Criteria -] "At $supplies." \
-        [::whisk::drive::table_text {criterion cell corner figure bound result} $table]
+    lappend parts [heading Criteria -] "At $supplies. The last rows are the chain at the\
+next step of the fanout list, which must miss criterion 2 at one corner or\
+schematic at least (fall / high)." \
+        [::whisk::drive::table_text {criterion schematic cell corner figure bound result} $table]
 
     set table {}
-    foreach cell $cells {
-        dict for {corner settings} $domain {
-            set point [label $corner [dict get $settings vdd]]
-            set delay -
-            if {[dict exists $values $point keepers chain ${cell}_delay]} {
-                set delay [seconds [dict get $values $point keepers chain ${cell}_delay]]
+    foreach schematic $schematics {
+        foreach cell $cells {
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                set delay -
+                if {[dict exists $values $point $schematic keepers chain ${cell}_delay]} {
+                    set delay [seconds [dict get $values $point $schematic keepers chain ${cell}_delay]]
+                }
+                set kept [figure $values $point $schematic keepers current $cell]
+                set drawn [figure $values $point $schematic bare current $cell]
+                set settled [figure $values $point $schematic keepers current ${cell}_settled]
+                set bare [figure $values $point $schematic bare current ${cell}_settled]
+                if {$settled <= 0} {
+                    error "$point $schematic: the settled current of $cell with its keepers is $settled A, not above zero"
+                }
+                lappend table [list $schematic $cell $corner $delay \
+                    [seconds [figure $values $point $schematic keepers chain ${cell}_rise]] \
+                    "[format %.3f [figure $values $point $schematic keepers oxide ${cell}_fp]] V" \
+                    [amps $kept] [amps $drawn] [amps $settled] [amps $bare] \
+                    [format %.3g [expr {$bare / $settled}]]]
             }
-            set kept [figure $values $point keepers current $cell]
-            set drawn [figure $values $point bare current $cell]
-            set settled [figure $values $point keepers current ${cell}_settled]
-            set bare [figure $values $point bare current ${cell}_settled]
-            if {$settled <= 0} {
-                error "$point: the settled current of $cell with its keepers is $settled A, not above zero"
-            }
-            lappend table [list $cell $corner $delay \
-                "[format %.3f [figure $values $point keepers oxide ${cell}_fp]] V" \
-                [amps $kept] [amps $drawn] [amps $settled] [amps $bare] \
-                [format %.3g [expr {$bare / $settled}]]]
         }
     }
     lappend parts [heading "Delay and current" -] \
-        "Chain delay is CLK rise to the fall of the second stage. Lowest FP is the\
-pull-up gate's least voltage over the oxide bench. Current is drawn from VPWR\
-and CLK with the inputs low, averaged over 100 us of evaluation and over its\
+        "Chain delay is CLK rise to the fall of the second stage. CLKN rise is 20% to\
+80% of VDD at the precharge after the third cycle. Lowest FP is the pull-up\
+gate's least voltage over the oxide bench. Current is the total from every\
+source with the inputs low, averaged over 100 us of evaluation and over its\
 tenth millisecond (settled)." \
-        [::whisk::drive::table_text {cell corner "chain delay" "lowest FP" "100 us, keepers" "100 us, bare" \
-            "settled, keepers" "settled, bare" "settled ratio"} $table]
+        [::whisk::drive::table_text {schematic cell corner "chain delay" "CLKN rise" "lowest FP" \
+            "100 us, keepers" "100 us, bare" "settled, keepers" "settled, bare" "settled ratio"} $table]
 
     set table {}
-    set header [list cell corner]
+    foreach schematic $schematics {
+        foreach cell $cells {
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                foreach state {held evaluated precharge} {
+                    foreach variant {keepers bare} {
+                        set row [list $schematic $cell $corner $state $variant]
+                        foreach source {vpwr clk clkn inputs} {
+                            lappend row [amps [figure $values $point $schematic $variant current \
+                                ${cell}_${state}_$source]]
+                        }
+                        set total [expr {$state eq "held" ? "${cell}_settled" : "${cell}_$state"}]
+                        lappend row [amps [figure $values $point $schematic $variant current $total]]
+                        lappend table $row
+                    }
+                }
+            }
+        }
+    }
+    lappend parts [heading "Leakage by state and source" -] \
+        "Settled current into each pin of the cell, reached through precharge, CLK\
+rise and, for the evaluated state, data rising 10 ns after CLK. Held and\
+evaluated are averaged over the tenth millisecond of evaluation, precharge\
+over the second 100 us after CLK falls on the copy that evaluated. The total\
+is the power of all pins over VDD, so a pin near ground adds nothing to it." \
+        [::whisk::drive::table_text {schematic cell corner state variant VPWR CLK CLKN inputs total} $table]
+
+    set table {}
+    set header [list schematic cell corner]
     foreach delay $arrivals {
         lappend header "$delay ns"
     }
     lappend header window
-    foreach cell $cells {
-        dict for {corner settings} $domain {
-            set point [label $corner [dict get $settings vdd]]
-            set row [list $cell $corner]
-            foreach delay $arrivals {
-                lappend row [fraction [figure $values $point keepers arrival ${cell}_${delay}ns] 2]
+    foreach schematic $schematics {
+        foreach cell $cells {
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                set row [list $schematic $cell $corner]
+                foreach delay $arrivals {
+                    lappend row [fraction [figure $values $point $schematic keepers arrival ${cell}_${delay}ns] 2]
+                }
+                set latest [window $values $point $schematic $cell]
+                lappend row [expr {$latest < 0 ? "none" : "$latest ns"}]
+                lappend table $row
             }
-            set latest [window $values $point $cell]
-            lappend row [expr {$latest < 0 ? "none" : "$latest ns"}]
-            lappend table $row
         }
     }
     lappend parts [heading Arrival -] \
@@ -590,17 +787,19 @@ is the latest delay before the first that leaves Y above 0.1 VDD." \
     lassign $lowest corner supply
     set point [label $corner $supply]
     set table {}
-    foreach cell $cells {
-        lappend table [list $cell \
-            [fraction [figure $values $point keepers chain ${cell}_fall]] \
-            [fraction [figure $values $point keepers chain ${cell}_high]] \
-            [fraction [figure $values $point keepers arrival ${cell}_0ns] 2] \
-            [format %.3f [figure $values $point keepers hold $cell]] \
-            [format %.3f [figure $values $point bare hold $cell]]]
+    foreach schematic $schematics {
+        foreach cell $cells {
+            lappend table [list $schematic $cell \
+                [fraction [figure $values $point $schematic keepers chain ${cell}_fall]] \
+                [fraction [figure $values $point $schematic keepers chain ${cell}_high]] \
+                [fraction [figure $values $point $schematic keepers arrival ${cell}_0ns] 2] \
+                [format %.3f [figure $values $point $schematic keepers hold $cell]] \
+                [format %.3f [figure $values $point $schematic bare hold $cell]]]
+        }
     }
     lappend parts [heading "At [format %.2f $supply] V" -] \
         "Figures over VDD at $corner [format %.2f $supply] V and [dict get $domain $corner temp] C." \
-        [::whisk::drive::table_text {cell "chain fall" "chain high" "Y, data at 0 ns" "hold" "hold, bare"} $table]
+        [::whisk::drive::table_text {schematic cell "chain fall" "chain high" "Y, data at 0 ns" "hold" "hold, bare"} $table]
 
     return "[join $parts \n\n]\n"
 }
@@ -608,14 +807,17 @@ is the latest delay before the first that leaves Y above 0.1 VDD." \
 proc ::whisk::domino::sweepreport {values} {
     variable domain
     variable cells
+    variable schematics
     variable sweep
+    variable fanouts
     variable high
     set parts [list \
         ".. Generated by make domino-sweep (studies/domino.tcl) at commit [::whisk::drive::commit]; do not edit.\n.. Inputs: sha256 [digest]" \
         [heading "Domino supply sweep" =] \
-        "Every bench of the operating-point study at each supply, with the\
-schematics of [join $cells { and }] and CLK and CLKN from ideal sources. Chain\
-figures are shares of VDD: how far the second stage's Y fell by the end of\
+        "Every bench of the operating-point study at each supply, on the source\
+(sc8t) and dense (sc7t) schematics of [join $cells { and }], with CLK from an\
+ideal source and CLKN from dclkdrv_1 with [fanout] gates on it. Chain figures\
+are shares of VDD: how far the second stage's Y fell by the end of\
 evaluation, and how high it stood after precharge and with data low. The\
 current ratio is bare over keepers, averaged over 100 us of evaluation, and\
 is left out where the current with the keepers is not above zero. The window\
@@ -623,34 +825,60 @@ is left out where the cell does not hold Y with its input low, because Y\
 then falls with or without data."]
     foreach cell $cells {
         set table {}
-        dict for {corner settings} $domain {
-            foreach supply $sweep {
-                set point [label $corner $supply]
-                set kept [figure $values $point keepers current $cell]
-                set drawn [figure $values $point bare current $cell]
-                set latest [window $values $point $cell]
-                set hold [figure $values $point keepers hold $cell]
-                set cut -
-                if {$kept > 0} {
-                    set cut [format %.3g [expr {$drawn / $kept}]]
+        foreach schematic $schematics {
+            dict for {corner settings} $domain {
+                foreach supply $sweep {
+                    set point [label $corner $supply]
+                    set kept [figure $values $point $schematic keepers current $cell]
+                    set drawn [figure $values $point $schematic bare current $cell]
+                    set latest [window $values $point $schematic $cell]
+                    set hold [figure $values $point $schematic keepers hold $cell]
+                    set cut -
+                    if {$kept > 0} {
+                        set cut [format %.3g [expr {$drawn / $kept}]]
+                    }
+                    set open -
+                    if {$hold >= $high} {
+                        set open [expr {$latest < 0 ? "none" : "$latest ns"}]
+                    }
+                    lappend table [list $schematic $corner [format %.2f $supply] \
+                        [format %.3f [figure $values $point $schematic keepers oxide $cell]] \
+                        [fraction [figure $values $point $schematic keepers chain ${cell}_fall]] \
+                        [fraction [figure $values $point $schematic keepers chain ${cell}_high]] \
+                        [format %.3f $hold] \
+                        [format %.3f [figure $values $point $schematic bare hold $cell]] \
+                        $cut $open]
                 }
-                set open -
-                if {$hold >= $high} {
-                    set open [expr {$latest < 0 ? "none" : "$latest ns"}]
-                }
-                lappend table [list $corner [format %.2f $supply] \
-                    [format %.3f [figure $values $point keepers oxide $cell]] \
-                    [fraction [figure $values $point keepers chain ${cell}_fall]] \
-                    [fraction [figure $values $point keepers chain ${cell}_high]] \
-                    [format %.3f $hold] \
-                    [format %.3f [figure $values $point bare hold $cell]] \
-                    $cut $open]
             }
         }
         lappend parts [heading $cell -] [::whisk::drive::table_text \
-            {corner "VDD, V" "oxide, V" "chain fall" "chain high" hold "hold, bare" "current ratio" window} \
+            {schematic corner "VDD, V" "oxide, V" "chain fall" "chain high" hold "hold, bare" "current ratio" window} \
             $table]
     }
+
+    set table {}
+    foreach schematic $schematics {
+        foreach cell $cells {
+            dict for {corner settings} $domain {
+                set point [label $corner [dict get $settings vdd]]
+                set row [list $schematic $cell $corner]
+                foreach count $fanouts {
+                    set fallen [figure $values $point $schematic fanout-$count chain ${cell}_fall]
+                    set held [figure $values $point $schematic fanout-$count chain ${cell}_high]
+                    lappend row "[fraction $fallen 2] / [fraction $held 2]"
+                }
+                lappend table $row
+            }
+        }
+    }
+    set supplies [join [lmap {corner settings} $domain {
+        string cat "$corner [format %.2f [dict get $settings vdd]] V"
+    }] " and "]
+    lappend parts [heading Fanout -] \
+        "The chain with each number of gates on one dclkdrv_1, at $supplies, as\
+fall / high over VDD. The gates past the two stages switch as the first\
+stage does." \
+        [::whisk::drive::table_text [concat {schematic cell corner} $fanouts] $table]
     return "[join $parts \n\n]\n"
 }
 
@@ -669,18 +897,18 @@ proc ::whisk::domino::main {arguments} {
         }
         runs {
             set which [lindex $arguments 1]
-            puts [runs [expr {$which eq "sweep" ? [sweeppoints] : [points]}]]
+            puts [expr {$which eq "sweep" ? [sweepruns] : [studyruns]}]
         }
         run {
             if {[llength $arguments] != 2} {
-                error "usage: tclsh studies/domino.tcl run POINT/VARIANT/BENCH"
+                error "usage: tclsh studies/domino.tcl run POINT/SCHEMATIC/VARIANT/BENCH"
             }
             set seconds [run [lindex $arguments 1]]
             puts "domino: [lindex $arguments 1], [format %.1f $seconds] s"
         }
         report {
-            set values [gather [points]]
-            set rows [criteria $values]
+            set values [gather [studyruns]]
+            set rows [concat [criteria $values] [beyondrows $values]]
             set path [file join $reports domino.rst]
             write $path [report $values $rows]
             puts "domino: wrote [relative $path]"
@@ -690,9 +918,9 @@ proc ::whisk::domino::main {arguments} {
                 lappend offences $stale
             }
             foreach row $rows {
-                lassign $row name cell corner value bound pass
+                lassign $row name schematic cell corner value bound pass
                 if {!$pass} {
-                    lappend offences "$cell at $corner: $name is $value, against $bound"
+                    lappend offences "$cell $schematic at $corner: $name is $value, against $bound"
                 }
             }
             foreach line $offences {
@@ -702,11 +930,11 @@ proc ::whisk::domino::main {arguments} {
         }
         sweep-report {
             set path [file join $reports domino_sweep.rst]
-            write $path [sweepreport [gather [sweeppoints]]]
+            write $path [sweepreport [gather [sweepruns]]]
             puts "domino: wrote [relative $path]"
         }
         default {
-            error "usage: tclsh studies/domino.tcl points | inputs | runs \[sweep\] | run POINT/VARIANT/BENCH | report | sweep-report"
+            error "usage: tclsh studies/domino.tcl points | inputs | runs \[sweep\] | run POINT/SCHEMATIC/VARIANT/BENCH | report | sweep-report"
         }
     }
     return 0
