@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root studies domino.tcl]
 set scratch [file join $root build studies dominocheck]
 set point [::whisk::domino::label tt [dict get $::whisk::domino::domain tt vdd]]
+set schematic sc8t
 
 # The cell table's window, and the next arrival of the study's list
 set window [dict get [::whisk::table::entry dinv_1] arrival]
@@ -12,56 +13,163 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 
 # A second simulation of dinv_1 for the study's oxide, arrival, hold and
 # chain figures, written here with absolute times and without the benches'
-# own measures: one copy each with data at CLK rise, at the window and at
-# the next arrival after it, and none, and a chain of two stages with data
-# at CLK rise, on one transient from the operating point. CLK rises at 2 us.
-proc deck {} {
+# own measures, on transients from the operating point. CLK rises at 2 us.
+# Each group has a dclkdrv_1 of its own with the cell table's fanout of
+# dinv_1 gates on it, every one placed, where the benches place one and an
+# F source for the rest. Every gate drives an inv_1, as in the benches.
+#
+# The groups are copies with data at CLK rise (early), at the window and at
+# the next arrival after it, and with the inputs low (still), and a chain of
+# two stages with data at CLK rise whose first stage is copied to make up
+# the fanout. FP falls lowest at the CLK fall after an evaluation with the
+# inputs low, coupled through KP_p while CLKN rises slowly and R_n is still
+# off, so one more group of copies with the inputs low has a clock of its own
+# that falls 1 us after its rise, as the oxide bench's does.
+set groups {early inside outside fall chain}
+set held {still}
+
+proc deck {groups stop} {
     set point [::whisk::domino::point $::point]
     set vdd [dict get $point vdd]
-    set lines [list "* second simulation of dinv_1 at $::point" \
+    set fanout [::whisk::domino::fanout]
+    set lines [list "* second simulation of dinv_1 at $::point, $fanout gates on each dclkdrv_1" \
         ".lib [::whisk::devices::library] [dict get $point process]" \
         ".temp [dict get $point temp]" \
         ".option gmin=1e-15" \
-        [::whisk::domino::netlist keepers] \
+        [::whisk::domino::netlist $::schematic keepers] \
         "Vpwr vpwr 0 $vdd" \
-        "Vclk clk 0 pwl(0 0 2u 0 2.001u $vdd)" \
-        "Vclkn clkn 0 pwl(0 $vdd 2u $vdd 2.001u 0)"]
-    foreach {copy start} [list early 2e-6 inside [expr {2e-6 + $::window * 1e-9}] \
-            outside [expr {2e-6 + $::late * 1e-9}] still {}] {
-        if {$start eq ""} {
-            lappend lines "Xd$copy 0 clk clkn 0 0 vpwr vpwr y$copy whisk_sc8t__dinv_1"
-        } else {
-            lappend lines "Vd$copy d$copy 0 pwl(0 0 $start 0 [expr {$start + 1e-9}] $vdd)" \
-                "Xd$copy d$copy clk clkn 0 0 vpwr vpwr y$copy whisk_sc8t__dinv_1"
+        "Vclk clk 0 pwl(0 0 2u 0 2.001u $vdd)"]
+    set measures {}
+    foreach group $groups {
+        if {$group eq "chain"} {
+            lappend lines "Vdchain dchain 0 pwl(0 0 2u 0 2.001u $vdd)" \
+                "Xdrvchain clk 0 0 vpwr vpwr clknchain whisk_sc8t__dclkdrv_1" \
+                "Xfirst dchain clk clknchain 0 0 vpwr vpwr yfirst whisk_sc8t__dinv_1" \
+                "Xmiddle yfirst 0 0 vpwr vpwr between whisk_sc8t__inv_1" \
+                "Xsecond between clk clknchain 0 0 vpwr vpwr ysecond whisk_sc8t__dinv_1" \
+                "Xlast ysecond 0 0 vpwr vpwr end whisk_sc8t__inv_1"
+            for {set copy 1} {$copy <= $fanout - 2} {incr copy} {
+                lappend lines "Xfirst$copy dchain clk clknchain 0 0 vpwr vpwr yfirst$copy whisk_sc8t__dinv_1" \
+                    "Xmiddle$copy yfirst$copy 0 0 vpwr vpwr between$copy whisk_sc8t__inv_1"
+            }
+            lappend measures "meas tran fell when v(ysecond)=[expr {$vdd / 2}] fall=1"
+            continue
         }
-        lappend lines "Xl$copy y$copy 0 0 vpwr vpwr l$copy whisk_sc8t__inv_1"
+
+        set clock clk
+        set data 0
+        set starts [list early 2e-6 inside [expr {2e-6 + $::window * 1e-9}] outside [expr {2e-6 + $::late * 1e-9}]]
+        if {[dict exists $starts $group]} {
+            set start [dict get $starts $group]
+            set data d$group
+            lappend lines "Vd$group d$group 0 pwl(0 0 $start 0 [expr {$start + 1e-9}] $vdd)"
+        } elseif {$group eq "fall"} {
+            set clock clkfall
+            lappend lines "Vclkfall clkfall 0 pwl(0 0 2u 0 2.001u $vdd 3u $vdd 3.001u 0)"
+        } elseif {$group ne "still"} {
+            error "\"$group\" is not a group of the second simulation"
+        }
+        lappend lines "Xdrv$group $clock 0 0 vpwr vpwr clkn$group whisk_sc8t__dclkdrv_1"
+        for {set copy 1} {$copy <= $fanout} {incr copy} {
+            set gate $group$copy
+            lappend lines "X$gate $data $clock clkn$group 0 0 vpwr vpwr y$gate whisk_sc8t__dinv_1" \
+                "Xl$gate y$gate 0 0 vpwr vpwr l$gate whisk_sc8t__inv_1"
+            switch -- $group {
+                early {
+                    lappend measures "meas tran fnpeak$copy max v(x$gate.fn) from=1u to=5u" \
+                        "meas tran fpearly$copy min v(x$gate.fp) from=1u to=5u"
+                }
+                inside {
+                    lappend measures "meas tran inside$copy find v(y$gate) at=[expr {3e-6 + $::window * 1e-9 - 1e-9}]"
+                }
+                outside {
+                    lappend measures "meas tran outside$copy find v(y$gate) at=[expr {3e-6 + $::late * 1e-9 - 1e-9}]"
+                }
+                fall {
+                    lappend measures "meas tran fpfall$copy min v(x$gate.fp) from=1u to=5u"
+                }
+                still {
+                    lappend measures "meas tran still$copy min v(y$gate) from=2u to=102u"
+                }
+            }
+        }
     }
-    lappend lines "Xfirst dearly clk clkn 0 0 vpwr vpwr yfirst whisk_sc8t__dinv_1" \
-        "Xmiddle yfirst 0 0 vpwr vpwr between whisk_sc8t__inv_1" \
-        "Xsecond between clk clkn 0 0 vpwr vpwr ysecond whisk_sc8t__dinv_1" \
-        "Xlast ysecond 0 0 vpwr vpwr end whisk_sc8t__inv_1"
-    lappend lines .control "tran 10n 102u" \
-        "meas tran fell when v(ysecond)=[expr {$vdd / 2}] fall=1" \
-        "meas tran fnpeak max v(xdearly.fn) from=1u to=5u" \
-        "meas tran fpfloor min v(xdearly.fp) from=1u to=5u" \
-        "meas tran inside find v(yinside) at=[expr {3e-6 + $::window * 1e-9 - 1e-9}]" \
-        "meas tran outside find v(youtside) at=[expr {3e-6 + $::late * 1e-9 - 1e-9}]" \
-        "meas tran still min v(ystill) from=2u to=102u" \
-        .endc .end
+    lappend lines .control "tran 10n $stop" {*}$measures .endc .end
     return [join $lines \n]
+}
+
+# Figures of the second simulation, each the worst over its copies: the
+# highest FN and Y at the window, the lowest FP, Y at the next arrival and
+# held Y. The held copies run alone, because their 100 us would slow the
+# others' transient.
+set picks {
+    fnpeak {early max} fpearly {early min} fpfall {fall min}
+    inside {inside max} outside {outside min} still {still min}
 }
 
 proc second {} {
     if {![info exists ::second]} {
-        lassign [::whisk::spice::simulate [file join $::scratch run] [deck]] output reason
-        set ::second [::whisk::spice::parse $output {fell fnpeak fpfloor inside outside still} $reason]
+        set fanout [::whisk::domino::fanout]
+        set values {}
+        foreach {name groups stop} [list run $::groups 5u held $::held 102u] {
+            set names [expr {"chain" in $groups ? {fell} : {}}]
+            dict for {figure source} $::picks {
+                if {[lindex $source 0] in $groups} {
+                    for {set copy 1} {$copy <= $fanout} {incr copy} {
+                        lappend names $figure$copy
+                    }
+                }
+            }
+            lassign [::whisk::spice::simulate [file join $::scratch $name] [deck $groups $stop]] output reason
+            set values [dict merge $values [::whisk::spice::parse $output $names $reason]]
+        }
+        set worst [dict create fell [dict get $values fell]]
+        dict for {figure source} $::picks {
+            set found {}
+            for {set copy 1} {$copy <= $fanout} {incr copy} {
+                lappend found [dict get $values $figure$copy]
+            }
+            dict set worst $figure [::tcl::mathfunc::[lindex $source 1] {*}$found]
+        }
+        dict set worst fpfloor [expr {min([dict get $worst fpearly], [dict get $worst fpfall])}]
+        set ::second $worst
     }
     return $::second
 }
 
 proc study {bench} {
-    ::whisk::domino::recall $::point/keepers/$bench
+    ::whisk::domino::recall $::point/$::schematic/keepers/$bench
 }
+
+# BANDS
+
+# Figure over the second simulation's. The oxide figure may read a little
+# more, never less, and the chain delay comes from another cycle (see below).
+set bands {oxide {0.999 1.05} fp {0.95 1.05} hold {0.99 1.01} chain {0.8 1.25}}
+
+proc within {band figure expected} {
+    if {$expected == 0 || $figure / $expected <= 0} {
+        error "cannot compare $figure with $expected"
+    }
+    lassign [dict get $::bands $band] low high
+    set ratio [expr {double($figure) / $expected}]
+    return [expr {$ratio >= $low && $ratio <= $high}]
+}
+
+foreach band [dict keys $bands] {
+    lassign [dict get $bands $band] low high
+    test dominocheck-limits-$band "the $band band takes $low and $high and nothing past them" -body {
+        lmap ratio [list [expr {0.999 * $low}] $low $high [expr {1.001 * $high}]] {
+            expr {[within $band $ratio 1.0] ? "within" : "outside"}
+        }
+    } -result {outside within within outside}
+}
+
+test dominocheck-limits-sign {figures of opposite sign or against zero are refused} -body {
+    lmap pair {{1 0} {-0.1 0.1} {0.1 -0.1}} {
+        expr {[catch {within fp {*}$pair}] ? "refused" : "taken"}
+    }
+} -result {refused refused refused}
 
 # FIGURES AGAINST THE SECOND SIMULATION
 
@@ -73,16 +181,17 @@ test dominocheck-oxide {the oxide figure of dinv_1 is the higher of FN and VDD l
     set values [second]
     set expected [expr {max([dict get $values fnpeak], $vdd - [dict get $values fpfloor])}]
     set figure [dict get [study oxide] dinv_1]
-    set ratio [expr {$figure / $expected}]
-    puts [format "dominocheck: oxide %.4f V, second simulation %.4f V (%.4f)" $figure $expected $ratio]
-    expr {$ratio >= 1.0 - 1e-3 && $ratio <= 1.05}
+    puts [format "dominocheck: oxide %.4f V, second simulation %.4f V (%.4f)" $figure $expected \
+        [expr {$figure / $expected}]]
+    within oxide $figure $expected
 } -result 1
 
 test dominocheck-fp {the lowest FP of dinv_1 is that of the second simulation, within 5%} -body {
     set figure [dict get [study oxide] dinv_1_fp]
     set expected [dict get [second] fpfloor]
-    puts [format "dominocheck: lowest FP %.4f V, second simulation %.4f V" $figure $expected]
-    expr {$expected < 0 && abs($figure / $expected - 1) <= 0.05}
+    puts [format "dominocheck: lowest FP %.4f V, second simulation %.4f V (%.4f V at CLK rise with data,\
+        %.4f V at CLK fall with the inputs low)" $figure $expected [dict get [second] fpearly] [dict get [second] fpfall]]
+    expr {$expected < 0 && [within fp $figure $expected]}
 } -result 1
 
 # The cell must evaluate with data at the window of the cell table and hold
@@ -90,8 +199,8 @@ test dominocheck-fp {the lowest FP of dinv_1 is that of the second simulation, w
 test dominocheck-arrival {dinv_1 evaluates with data at its window and not at the next arrival} -body {
     set vdd [dict get [::whisk::domino::point $point] vdd]
     set values [second]
-    dict set figures $point keepers arrival [study arrival]
-    set measured [::whisk::domino::window $figures $point dinv_1]
+    dict set figures $point $schematic keepers arrival [study arrival]
+    set measured [::whisk::domino::window $figures $point $schematic dinv_1]
     puts [format "dominocheck: window %s ns, Y %.3f VDD at %s ns and %.3f VDD at %s ns" $measured \
         [expr {[dict get $values inside] / $vdd}] $window [expr {[dict get $values outside] / $vdd}] $late]
     list [expr {$measured == $window}] [expr {[dict get $values inside] / $vdd <= 0.1}] \
@@ -103,7 +212,7 @@ test dominocheck-hold {the hold figure of dinv_1 is the second simulation's leas
     set expected [expr {[dict get [second] still] / $vdd}]
     set figure [dict get [study hold] dinv_1]
     puts [format "dominocheck: hold %.4f, second simulation %.4f" $figure $expected]
-    expr {abs($figure / $expected - 1) <= 0.01}
+    within hold $figure $expected
 } -result 1
 
 # The bench takes the second of two cycles, after a precharge, and this
@@ -112,9 +221,9 @@ test dominocheck-hold {the hold figure of dinv_1 is the second simulation's leas
 test dominocheck-chain {the chain delay of dinv_1 is that of the second simulation, within 0.8 to 1.25} -body {
     set expected [expr {[dict get [second] fell] - 2e-6}]
     set figure [dict get [study chain] dinv_1_delay]
-    set ratio [expr {$figure / $expected}]
-    puts [format "dominocheck: chain delay %.4g s, second simulation %.4g s (%.3f)" $figure $expected $ratio]
-    expr {$ratio >= 0.8 && $ratio <= 1.25}
+    puts [format "dominocheck: chain delay %.4g s, second simulation %.4g s (%.3f)" $figure $expected \
+        [expr {$figure / $expected}]]
+    within chain $figure $expected
 } -result 1
 
 cleanupTests
