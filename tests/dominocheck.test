@@ -66,6 +66,8 @@ proc deck {groups stop} {
         } elseif {$group eq "fall"} {
             set clock clkfall
             lappend lines "Vclkfall clkfall 0 pwl(0 0 2u 0 2.001u $vdd 3u $vdd 3.001u 0)"
+            lappend measures "meas tran rise trig v(clknfall) val=[expr {0.2 * $vdd}] td=2.5u rise=1\
+                targ v(clknfall) val=[expr {0.8 * $vdd}] td=2.5u rise=1"
         } elseif {$group ne "still"} {
             error "\"$group\" is not a group of the second simulation"
         }
@@ -112,7 +114,12 @@ proc second {} {
         set fanout [::whisk::domino::fanout]
         set values {}
         foreach {name groups stop} [list run $::groups 5u held $::held 102u] {
-            set names [expr {"chain" in $groups ? {fell} : {}}]
+            set names {}
+            foreach {group name} {chain fell fall rise} {
+                if {$group in $groups} {
+                    lappend names $name
+                }
+            }
             dict for {figure source} $::picks {
                 if {[lindex $source 0] in $groups} {
                     for {set copy 1} {$copy <= $fanout} {incr copy} {
@@ -123,7 +130,7 @@ proc second {} {
             lassign [::whisk::spice::simulate [file join $::scratch $name] [deck $groups $stop]] output reason
             set values [dict merge $values [::whisk::spice::parse $output $names $reason]]
         }
-        set worst [dict create fell [dict get $values fell]]
+        set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
         dict for {figure source} $::picks {
             set found {}
             for {set copy 1} {$copy <= $fanout} {incr copy} {
@@ -145,7 +152,7 @@ proc study {bench} {
 
 # Figure over the second simulation's. The oxide figure may read a little
 # more, never less, and the chain delay comes from another cycle (see below).
-set bands {oxide {0.999 1.05} fp {0.95 1.05} hold {0.99 1.01} chain {0.8 1.25}}
+set bands {oxide {0.999 1.05} fp {0.95 1.05} hold {0.99 1.01} chain {0.8 1.25} rise {0.95 1.05}}
 
 proc within {band figure expected} {
     if {$expected == 0 || $figure / $expected <= 0} {
@@ -224,6 +231,18 @@ test dominocheck-chain {the chain delay of dinv_1 is that of the second simulati
     puts [format "dominocheck: chain delay %.4g s, second simulation %.4g s (%.3f)" $figure $expected \
         [expr {$figure / $expected}]]
     within chain $figure $expected
+} -result 1
+
+# CLK of the copies with the inputs low falls 1 us after its rise, into the
+# state the chain bench's third cycle leaves: Y high and FN drained to
+# CLKN. The bench's F source stands in for six of the eight gates, so the
+# two must agree closely, and one gate more on the driver would add 11%.
+test dominocheck-rise {the CLKN rise of the dinv_1 chain is that of the second simulation, within 5%} -body {
+    set expected [dict get [second] rise]
+    set figure [dict get [study chain] dinv_1_rise]
+    puts [format "dominocheck: CLKN rise %.4g s, second simulation %.4g s (%.4f)" $figure $expected \
+        [expr {$figure / $expected}]]
+    within rise $figure $expected
 } -result 1
 
 cleanupTests
