@@ -16,9 +16,10 @@ proc sweep {name lines} {
 
 # DIGEST
 
-test dominosweep-inputs {the digest covers the schematics and every bench of the study} -body {
+test dominosweep-inputs {the digest covers the source schematics, the dense rule and templates, and every bench of the study} -body {
     ::whisk::domino::inputs
-} -result {cells/inv_1/inv_1.cdl cells/dinv_1/dinv_1.cdl cells/dnand2_1/dnand2_1.cdl\
+} -result {cells/inv_1/inv_1.cdl cells/dclkdrv_1/dclkdrv_1.cdl cells/dinv_1/dinv_1.cdl\
+cells/dnand2_1/dnand2_1.cdl whisk/schematic.tcl templates/sc8t.tcl templates/sc7t.tcl\
 benches/domino_arrival.sp benches/domino_chain.sp benches/domino_current.sp\
 benches/domino_hold.sp benches/domino_oxide.sp}
 
@@ -49,23 +50,147 @@ test dominosweep-missing {a missing report is an error} -body {
     ::whisk::domino::fresh [file join $scratch absent.rst]
 } -returnCodes error -match glob -result {*absent.rst: no such file (run make domino-sweep*}
 
-test dominosweep-changed {a changed bench changes the digest} -setup {
+# A copy of the study's inputs, which the study reads for the script
+proc copied {body} {
     set saved $::whisk::domino::root
-    set copy [file join $scratch root]
+    set copy [file join $::scratch root]
     file delete -force $copy
     foreach path [::whisk::domino::inputs] {
         file mkdir [file dirname [file join $copy $path]]
         file copy [file join $saved $path] [file join $copy $path]
     }
     set ::whisk::domino::root $copy
-} -body {
-    set before [::whisk::domino::digest]
-    set channel [open [file join $copy benches domino_hold.sp] a]
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::whisk::domino::root $saved
+    }
+}
+
+proc append_line {path} {
+    set channel [open [file join $::whisk::domino::root $path] a]
     puts $channel "* changed"
     close $channel
-    expr {$before ne [::whisk::domino::digest]}
-} -cleanup {
-    set ::whisk::domino::root $saved
+}
+
+test dominosweep-changed {a changed bench changes the digest} -body {
+    copied {
+        set before [::whisk::domino::digest]
+        append_line benches/domino_hold.sp
+        expr {$before ne [::whisk::domino::digest]}
+    }
 } -result 1
+
+test dominosweep-changed-dense {a changed driver schematic, width rule or dense template changes the digest} -body {
+    copied {
+        lmap path {cells/dclkdrv_1/dclkdrv_1.cdl whisk/schematic.tcl templates/sc7t.tcl} {
+            set before [::whisk::domino::digest]
+            append_line $path
+            expr {$before ne [::whisk::domino::digest]}
+        }
+    }
+} -result {1 1 1}
+
+test dominosweep-absent {a missing input is an error, not a digest} -body {
+    copied {
+        file delete [file join $::whisk::domino::root cells dclkdrv_1 dclkdrv_1.cdl]
+        ::whisk::domino::digest
+    }
+} -returnCodes error -match glob -result {cannot take the digest of the study's inputs: *dclkdrv_1.cdl*}
+
+# RUNS
+
+test dominosweep-runs {the sweep runs every bench at every supply on both schematics, and the chain at every fanout at the chosen points} -body {
+    set runs [::whisk::domino::sweepruns]
+    set supplies [llength $::whisk::domino::sweep]
+    set chosen [lrange [::whisk::domino::points] 0 end-1]
+    set fanned [lsearch -all -inline $runs */fanout-*]
+    list [expr {[llength $runs] - 2 * $supplies * 2 * 7}] [llength [lsort -unique $runs]] \
+        [expr {[lsort [::whisk::domino::runs [::whisk::domino::sweeppoints]]]
+            eq [lsort [lsearch -all -inline -not $runs */fanout-*]]}] \
+        [expr {[lsort -unique [lmap run $fanned {lindex [split $run /] 0}]] eq [lsort $chosen]}] \
+        [lsort -unique [lmap run $fanned {join [lrange [split $run /] 1 end] /}]]
+} -result [list [expr {2 * 2 * [llength $::whisk::domino::fanouts]}] \
+    [expr {2 * [llength $::whisk::domino::sweep] * 2 * 7 + 2 * 2 * [llength $::whisk::domino::fanouts]}] 1 1 \
+    [lsort [concat {*}[lmap schematic {sc8t sc7t} {
+        lmap count $::whisk::domino::fanouts {string cat $schematic/fanout-$count/chain}
+    }]]]]
+
+test dominosweep-points {every sweep point is a point of the domain, and the chosen supplies and the lowest are on the sweep} -body {
+    set points [::whisk::domino::sweeppoints]
+    list [llength $points] [lmap point $points {
+        if {![catch {::whisk::domino::point $point}]} continue
+        set point
+    }] [lmap point [::whisk::domino::points] {
+        if {$point in $points} continue
+        set point
+    }]
+} -result [list [expr {2 * [llength $::whisk::domino::sweep]}] {} {}]
+
+test dominosweep-valid {every run of the sweep is a run the study accepts} -body {
+    lmap run [::whisk::domino::sweepruns] {
+        if {![catch {::whisk::domino::split_run $run} message]} continue
+        set message
+    }
+} -result {}
+
+# FANOUT TABLE
+
+# Figures of every run of the sweep. The chain at N gates falls by
+# (100 - N) % of VDD and stands at 0.99 VDD. Changes are key path and value
+# pairs.
+proc swept {{changes {}}} {
+    set values {}
+    foreach run [::whisk::domino::sweepruns] {
+        lassign [split $run /] point schematic variant bench
+        foreach name [::whisk::domino::names $bench] {
+            switch -glob -- $bench/$variant/$name {
+                hold/keepers/* {set value 0.981}
+                hold/bare/* {set value 0.412}
+                current/keepers/* {set value 1e-10}
+                current/bare/* {set value 1e-7}
+                arrival/* {set value 0.012}
+                oxide/*_fp {set value -0.102}
+                oxide/* {set value 1.214}
+                chain/fanout-*/*_fall {set value [expr {(100 - [string range $variant 7 end]) / 100.0}]}
+                chain/*_fall {set value 0.987}
+                chain/*_high {set value 0.99}
+                default {error "no figure for $bench.$name"}
+            }
+            dict set values $point $schematic $variant $bench $name $value
+        }
+    }
+    foreach {path value} $changes {
+        dict set values {*}$path $value
+    }
+    return $values
+}
+
+# Columns of the report's table row that begins with the given words
+proc row {text words} {
+    set line [lsearch -inline -regexp [split $text \n] "^[join $words { +}] "]
+    split [regsub -all { {2,}} $line \t] \t
+}
+
+test dominosweep-fanout {the fanout table gives each schematic, cell and corner fall / high at every step, in order} -body {
+    set slow [lindex [::whisk::domino::points] 1]
+    set past [::whisk::domino::beyond]
+    set text [::whisk::domino::sweepreport [swept [list [list $slow sc7t fanout-$past chain dnand2_1_high] 0.874]]]
+    list [row $text {schematic cell corner}] [row $text {sc7t dnand2_1 ss}] [row $text {sc8t dnand2_1 ss}]
+} -result [list [concat {schematic cell corner} $::whisk::domino::fanouts] \
+    [concat {sc7t dnand2_1 ss} [lmap count $::whisk::domino::fanouts {
+        format "%.2f / %s" [expr {(100 - $count) / 100.0}] [expr {$count == [::whisk::domino::beyond] ? "0.87" : "0.99"}]
+    }]] \
+    [concat {sc8t dnand2_1 ss} [lmap count $::whisk::domino::fanouts {
+        format "%.2f / 0.99" [expr {(100 - $count) / 100.0}]
+    }]]]
+
+test dominosweep-fanout-missing {a missing fanout run is an error} -body {
+    set values [swept]
+    set slow [lindex [::whisk::domino::points] 1]
+    dict unset values $slow sc7t fanout-[lindex $::whisk::domino::fanouts end]
+    ::whisk::domino::sweepreport $values
+} -returnCodes error -result [list no chain.dinv_1_fall of [lindex [::whisk::domino::points] 1] sc7t\
+    fanout-[lindex $::whisk::domino::fanouts end]]
 
 cleanupTests
