@@ -133,7 +133,7 @@ proc ::whisk::domino::fanoutruns {points counts} {
 proc ::whisk::domino::fanout {} {
     variable driver
     set entry [entry $driver]
-    if {![dict exists $entry fanout] || ![string is integer -strict [dict get $entry fanout]]
+    if {![dict exists $entry fanout] || ![regexp {^[1-9][0-9]*$} [dict get $entry fanout]]
             || [dict get $entry fanout] < 2} {
         error "the cell table gives $driver no fanout of 2 or more"
     }
@@ -144,7 +144,7 @@ proc ::whisk::domino::fanout {} {
 proc ::whisk::domino::beyond {} {
     variable fanouts
     set stated [fanout]
-    foreach count $fanouts {
+    foreach count [lsort -integer $fanouts] {
         if {$count > $stated} {
             return $count
         }
@@ -247,15 +247,23 @@ proc ::whisk::domino::deck {bench point schematic variant} {
     }
     set body [join [lrange [split $text \n] 1 end] \n]
 
+    # ngspice takes .param in any case, spacing and company, so every
+    # assignment of fanout counts, and the one there is must be plain
+    set given 0
+    foreach line [split [regsub -all {\n\+} $body " "] \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            incr given [regexp -all -nocase {(?:^|[\s,])fanout\s*=} $line]
+        }
+    }
     set stated [regexp -all -inline -line {^\.param fanout=(\S*)$} $body]
-    if {[llength $stated] != 2} {
+    if {$given != 1 || [llength $stated] != 2} {
         error "[relative $path] must state the fanout once (.param fanout=N)"
     }
     if {[lindex $stated 1] ne [fanout]} {
         error "[relative $path] states fanout [lindex $stated 1], and the cell table [fanout]"
     }
     set cells $variant
-    if {[regexp {^fanout-([0-9]+)$} $variant -> count]} {
+    if {[regexp {^fanout-([1-9][0-9]*)$} $variant -> count]} {
         set cells keepers
         regsub -line {^\.param fanout=\S*$} $body ".param fanout=$count" body
     }
@@ -328,7 +336,7 @@ proc ::whisk::domino::split_run {run} {
         error "\"$bench\" is not a bench of the study ([dict keys $benches])"
     }
     if {[regexp {^fanout-([0-9]+)$} $variant -> count]} {
-        if {$bench ne "chain" || $count < 2} {
+        if {$bench ne "chain" || ![regexp {^[1-9][0-9]*$} $count] || $count < 2} {
             error "\"$variant\" runs only the chain, at 2 gates or more"
         }
     } elseif {$variant ni [dict get $benches $bench]} {
@@ -356,12 +364,17 @@ proc ::whisk::domino::run {run} {
     if {$bench eq "chain"} {
         foreach cell $cells {
             foreach name [list ${cell}_delay ${cell}_rise] {
-                set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
-                if {[llength $found] > 2} {
+                set found [lsearch -all -inline -regexp [split $output \n] "^\\s*${name}(\\s|=|\$)"]
+                if {[llength $found] > 1} {
                     error "$run: $name printed twice"
                 }
                 if {[llength $found]} {
-                    dict set values $name [::whisk::devices::number [lindex $found 1]]
+                    set line [lindex $found 0]
+                    if {![regexp {^\s*[^\s=]+\s*=\s*(\S+)(\s.*)?$} $line -> text]
+                            || [catch {::whisk::devices::number $text} value]} {
+                        error "$run: garbled result line \"[string trim $line]\""
+                    }
+                    dict set values $name $value
                 } elseif {$name eq "${cell}_delay" && [dict get $values ${cell}_fall] > 0.5} {
                     error "$run: the second $cell stage fell and printed no $name"
                 }
@@ -590,7 +603,7 @@ proc ::whisk::domino::inputs {} {
     foreach cell [concat $inverter $driver $cells] {
         lappend paths cells/$cell/$cell.cdl
     }
-    lappend paths whisk/schematic.tcl templates/sc8t.tcl templates/sc7t.tcl
+    lappend paths whisk/schematic.tcl whisk/devices.tcl whisk/template.tcl templates/sc8t.tcl templates/sc7t.tcl
     foreach path [lsort [glob -nocomplain -directory [file join $root benches] domino_*.sp]] {
         lappend paths benches/[file tail $path]
     }
@@ -599,11 +612,19 @@ proc ::whisk::domino::inputs {} {
 
 proc ::whisk::domino::digest {} {
     variable root
+    variable cells
+    variable inverter
+    variable driver
     set previous [pwd]
     cd $root
+    # The keepers of the cell table decide the bare netlists
+    set keepers [lmap cell [concat $inverter $driver $cells] {
+        set entry [entry $cell]
+        list $cell [expr {[dict exists $entry keepers] ? [dict get $entry keepers] : ""}]
+    }]
     try {
         set sums [exec sha256sum {*}[inputs]]
-        set digest [lindex [exec sha256sum << $sums] 0]
+        set digest [lindex [exec sha256sum << "$sums\nkeepers $keepers"] 0]
     } on error message {
         error "cannot take the digest of the study's inputs: $message"
     } finally {

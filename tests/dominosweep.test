@@ -16,16 +16,36 @@ proc sweep {name lines} {
 
 # DIGEST
 
-test dominosweep-inputs {the digest covers the source schematics, the dense rule and templates, and every bench of the study} -body {
+test dominosweep-inputs {the digest covers the source schematics, the dense rule with the scripts it reads and its templates, and every bench of the study} -body {
     ::whisk::domino::inputs
 } -result {cells/inv_1/inv_1.cdl cells/dclkdrv_1/dclkdrv_1.cdl cells/dinv_1/dinv_1.cdl\
-cells/dnand2_1/dnand2_1.cdl whisk/schematic.tcl templates/sc8t.tcl templates/sc7t.tcl\
+cells/dnand2_1/dnand2_1.cdl whisk/schematic.tcl whisk/devices.tcl whisk/template.tcl\
+templates/sc8t.tcl templates/sc7t.tcl\
 benches/domino_arrival.sp benches/domino_chain.sp benches/domino_current.sp\
 benches/domino_hold.sp benches/domino_oxide.sp}
 
 test dominosweep-digest {the digest is sixteen hex digits and repeats} -body {
     set first [::whisk::domino::digest]
     list [regexp {^[0-9a-f]{16}$} $first] [expr {$first eq [::whisk::domino::digest]}]
+} -result {1 1}
+
+test dominosweep-keepers {a keeper entry of the cell table moves the digest} -body {
+    set first [::whisk::domino::digest]
+    rename ::whisk::domino::entry ::whisk::domino::saved_entry
+    proc ::whisk::domino::entry {name} {
+        set entry [::whisk::domino::saved_entry $name]
+        if {$name eq "dnand2_1"} {
+            dict set entry keepers {KE_n}
+        }
+        return $entry
+    }
+    try {
+        set second [::whisk::domino::digest]
+    } finally {
+        rename ::whisk::domino::entry {}
+        rename ::whisk::domino::saved_entry ::whisk::domino::entry
+    }
+    list [expr {$first ne $second}] [expr {$first eq [::whisk::domino::digest]}]
 } -result {1 1}
 
 # FRESHNESS
