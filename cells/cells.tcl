@@ -64,7 +64,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__nand2_1
         keepers     {KE_n KP_p}
-        arrival     50
+        arrival     100
     }
     buf_2 {
         function    {X = A}

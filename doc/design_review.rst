@@ -28,7 +28,9 @@ Findings of the first review
      - ``tests/devices.test`` loads every (device, W, L) of every CDL at tt
        and ss, with cases that must fail. ``tests/paint.test`` (paint-2.x)
        for the width floor. devices-domino holds the domino CDLs in that
-       check. Dense CDLs are not covered yet.
+       check, and devices-domino-dense the dense schematics of the domino
+       cells at the domino corners. The static dense CDLs join the check
+       through ``libs/whisk_sc7t/cdl``.
    * - D2
      - A two-stage domino chain at 0.40 V never evaluates its second stage.
      - blocks release 1 (domino)
@@ -37,9 +39,9 @@ Findings of the first review
      - ``benches/domino_chain.sp`` on the schematics of dinv_1 and dnand2_1,
        run by ``make domino`` at tt 0.62 V and ss 0.56 V in CI. The report
        fails the studies stage when the second stage does not evaluate,
-       precharge or hold within the 2 us period (``doc/domino.rst``). With
-       ideal clocks and source schematics only. The chain row waits for the
-       drawn cells.
+       precharge or hold within the 2 us period (``doc/domino.rst``), on the
+       source and dense schematics, with CLKN from dclkdrv_1 at ten gates.
+       The chain row waits for the drawn cells.
    * - D3
      - The hold row at ss alone may pass with the keeper's contact removed.
      - blocks release 3
@@ -47,9 +49,11 @@ Findings of the first review
        without its keeper failing hold at one corner or more.
      - ``benches/domino_hold.sp`` on the schematics with the keepers and
        without KE_n and KP_p, run by ``make domino`` at both corners. Without
-       them the hold falls under 0.9 VDD at both corners for both cells, and
-       the report fails the studies stage when it holds at both. The hold
-       row and the keeper-contact fault wait for the drawn cells.
+       them the hold falls under 0.9 VDD at one corner or both for each cell
+       on the source schematic, and the report fails the studies stage when
+       it holds at both. The dense dnand2_1 holds at both corners without
+       them, a listed miss (``domino:sc7t:dnand2_1`` rows). The hold row and
+       the keeper-contact fault wait for the drawn cells.
    * - D4
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
@@ -134,8 +138,9 @@ and listed the case in ``signoff/pending`` under ``review:``.
        Verilog timing checks that drive Y to X. The domino block's longest
        chain is simulated at both corners. Written into the cell table's
        description of ``arrival``.
-     - not built yet. The window is measured on the schematics (50 ns at
-       tt with ideal clocks, ``make domino``) and stands in the cell table.
+     - not built yet. The window is measured on both schematics with CLKN
+       from dclkdrv_1 (50 ns for dinv_1 and 100 ns for dnand2_1, the least
+       over corners, ``make domino``) and stands in the cell table.
    * - R2
      - Benches drive CLKN from an ideal source, but in a block dclkdrv_1
        carries every evaluation current, so precharge waits on CLKN and
@@ -143,8 +148,14 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - The study, the chain bench and characterisation drive CLKN from
        dclkdrv_1 at a stated largest fanout, and Liberty carries CLKN arcs
        and that limit. dclkdrv_1 moves to release 1 in ``cells/cells.tcl``.
-     - not built yet. The schematic study drives CLKN from an ideal
-       source, and dclkdrv_1 has no schematic (issue 10).
+     - covered at schematic level. Every bench of ``make domino`` drives
+       CLKN from dclkdrv_1 (``cells/dclkdrv_1/dclkdrv_1.cdl``) at the
+       fanout of the cell table, 10, and the study runs the chain one
+       fanout step past it, which must fail (``benches/domino_*.sp``,
+       ``tests/domino.test``). ``tests/dominocheck.test`` places every gate
+       on the driver, and ``tests/dominohand.test`` holds CLKN's rise time to
+       a hand calculation. Not built yet: CLKN arcs and max_fanout in
+       Liberty, which wait for the domino characteriser.
    * - R3
      - The width rule makes KE_n a 0.36 um special nFET with about 1.8 times
        the current and C_i 0.815 of its size, so FN drains in about 0.45 of
@@ -153,7 +164,13 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - The operating-point study runs on the source schematic and on its
        width-rule dense schematic, and sizes and supply are locked only when
        both meet every criterion.
-     - not built yet. The study has run on the source schematics only.
+     - covered at schematic level, with one miss. ``whisk/schematic.tcl``
+       writes the dense schematics, and ``make domino`` runs every bench on
+       both (``tests/schematic.test``, ``tests/domino.test``). Every short
+       device is drawn at 0.52 or 0.54 um, which the rule takes to 0.42 um,
+       so no domino device becomes a special device. Without its keepers the
+       dense dnand2_1 still holds Y over 100 us, so its hold bench does not
+       see the keepers there (listed under ``domino:sc7t:dnand2_1``).
    * - R4
      - After evaluation, R_n leaks from CLK through KP_p and FP to VGND,
        which a VPWR-only reading misses. Stepped and settled vectors never
@@ -161,8 +178,11 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - Each domino state is reached through precharge, CLK rise and a timely
        data rise, and leakage is the total from every source, CLK, CLKN and
        the inputs included, in the study and in Liberty.
-     - not built yet. The study's current bench reads VPWR and CLK in
-       evaluation with the inputs low only.
+     - covered in the study. ``benches/domino_current.sp`` reaches the held,
+       evaluated and precharge states through the clocking sequence and
+       reads every pin, and ``tests/dominohand.test`` holds the evaluated
+       state to the off current of R_n with CLK at VDD. Not built yet: the
+       same in Liberty, which waits for the domino characteriser.
    * - R5
      - The plan's estimates give 2 + 4 x 53 = 214 minutes on 2 cores. The
        case was first judged against 120 minutes, but the specification

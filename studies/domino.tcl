@@ -10,6 +10,7 @@ namespace eval ::whisk::domino {
     variable folder [file join $root build studies domino]
     variable reports [file join $root build reports]
     variable sweepreport [file join $root reports domino_sweep.rst]
+    variable pending [file join $root signoff pending]
 
     # DOMAIN
     # The supply chosen by the study at each corner of the domino domain
@@ -566,6 +567,36 @@ proc ::whisk::domino::beyondrows {values} {
     }]
 }
 
+# A failing row may stand as a listed miss under its key in signoff/pending,
+# and every domino: row there must still name a failing row. Returns one
+# line for each offence.
+proc ::whisk::domino::key {row} {
+    lassign $row name schematic cell corner
+    return domino:$schematic:$cell:$corner:[string map {" " _} $name]
+}
+
+proc ::whisk::domino::gate {rows listed} {
+    set offences {}
+    set failing {}
+    foreach row $rows {
+        lassign $row name schematic cell corner value bound pass
+        set key [key $row]
+        if {!$pass} {
+            dict set failing $key 1
+            if {![dict exists $listed $key]} {
+                lappend offences "$cell $schematic at $corner: $name is $value, against $bound\
+                    (no row $key in signoff/pending)"
+            }
+        }
+    }
+    foreach key [dict keys $listed] {
+        if {![dict exists $failing $key]} {
+            lappend offences "$key names no failing row of the study (stale row in signoff/pending)"
+        }
+    }
+    return $offences
+}
+
 # The cell table's arrival must be the least window over the corners and
 # schematics
 proc ::whisk::domino::arrivals {values} {
@@ -908,6 +939,7 @@ stage does." \
 proc ::whisk::domino::main {arguments} {
     variable reports
     variable sweepreport
+    variable pending
     set command [lindex $arguments 0]
     switch -- $command {
         points {
@@ -938,11 +970,10 @@ proc ::whisk::domino::main {arguments} {
             if {$stale ne ""} {
                 lappend offences $stale
             }
-            foreach row $rows {
-                lassign $row name schematic cell corner value bound pass
-                if {!$pass} {
-                    lappend offences "$cell $schematic at $corner: $name is $value, against $bound"
-                }
+            set listed [::whisk::drive::rows $pending domino]
+            lappend offences {*}[gate $rows $listed]
+            dict for {key reason} $listed {
+                puts "domino: listed miss $key"
             }
             foreach line $offences {
                 puts "domino: $line"

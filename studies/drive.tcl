@@ -432,7 +432,9 @@ proc ::whisk::drive::over {ratio} {
     return [expr {[format %.3f $ratio] > $limit}]
 }
 
-proc ::whisk::drive::rows {{path ""}} {
+# Rows of the pending list whose keys begin with the prefix, as key and
+# reason
+proc ::whisk::drive::rows {{path ""} {prefix drive}} {
     variable pending
     if {$path eq ""} {
         set path $pending
@@ -445,7 +447,7 @@ proc ::whisk::drive::rows {{path ""}} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> key reason
-        if {[string match drive:* $key]} {
+        if {[string match $prefix:* $key]} {
             dict set rows $key $reason
         }
     }

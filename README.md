@@ -53,7 +53,7 @@ never edited here.
 |---|---|
 | `templates/` | row templates, `sc8t.tcl` (source) and `sc7t.tcl` (dense) |
 | `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers, the width rule and dense schematic writer (`schematic.tcl`) |
-| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL (the domino cells dinv_1 and dnand2_1 have a CDL only) |
+| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL (the domino cells dinv_1 and dnand2_1 and their clock driver dclkdrv_1 have a CDL only) |
 | `char/` | the characteriser, the Liberty, Verilog and datasheet writers, and the layout picture script |
 | `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`, `doc/static`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
@@ -123,17 +123,23 @@ beside its hd peer at tt and ss. The peer is extracted by `signoff extract` and 
 `build/sky130_fd_sc_hd/char/CORNER/CELL/`, and the kit's own Liberty stands
 beside it as a second column.
 
-`make domino` runs the domino operating-point study on the schematics of
-dinv_1 and dnand2_1 (`doc/domino.rst`). Each bench of `benches/domino_*.sp`
-runs at the chosen supply of each corner (tt 0.62 V 25 C, ss 0.56 V 100 C)
-and at 0.30 V, with the cells' CDLs and once more with the keeper devices
-removed, one target a point, variant and bench in
-`build/studies/domino/POINT/VARIANT/BENCH/`. `studies/domino.tcl report`
-writes `build/reports/domino.rst` and fails on any criterion of the plan
-unmet at the chosen supplies, or on an arrival window in the cell table that
-differs from the one measured. `make domino-sweep` runs the same benches
-from 0.30 V to 1.00 V at both corners, in steps of 10 mV from 0.50 to
-0.70 V and of 50 mV elsewhere, and writes `build/reports/domino_sweep.rst`.
+`make domino` runs the domino operating-point study on the source and
+dense schematics of dinv_1 and dnand2_1, with CLKN from dclkdrv_1
+(`doc/domino.rst`). Each bench of `benches/domino_*.sp` runs at the chosen
+supply of each corner (tt 0.62 V 25 C, ss 0.56 V 100 C), with the cells'
+CDLs and once more with the keeper devices removed, and the hold, arrival
+and chain benches also at 0.30 V. The chain runs once more at the fanout
+step past the cell table's. Each run is one target in
+`build/studies/domino/POINT/SCHEMATIC/VARIANT/BENCH/`, where SCHEMATIC is
+sc8t or sc7t. `studies/domino.tcl report` writes `build/reports/domino.rst`
+and fails on any criterion of the plan unmet at the chosen supplies that
+has no `domino:` row in `signoff/pending`, on such a row whose criterion is
+met, on a chain past the stated fanout that still meets its criterion, and
+on an arrival window in the cell table that differs from the one measured.
+`make domino-sweep` runs the same benches from 0.30 V to 1.00 V at both
+corners, in steps of 10 mV from 0.50 to 0.70 V and of 50 mV elsewhere, and
+the chain at 2 to 16 gates on one driver, and writes
+`build/reports/domino_sweep.rst`.
 CI leaves the sweep out, so `reports/domino_sweep.rst` is copied from a run
 of `make domino-sweep`. It names the commit it ran at and a digest of the
 schematics and benches, and `make domino` fails when that digest no longer
