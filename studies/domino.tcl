@@ -156,7 +156,6 @@ proc ::whisk::domino::beyond {} {
 # The study's own runs: every bench at the chosen supplies, the benches of
 # criterion 5 at the lowest, and the chain one fanout step past the stated
 proc ::whisk::domino::studyruns {} {
-    variable domain
     variable lowbenches
     set chosen [lrange [points] 0 end-1]
     set names [runs $chosen]
