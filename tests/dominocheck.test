@@ -25,10 +25,18 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 # inputs low, coupled through KP_p while CLKN rises slowly and R_n is still
 # off, so one more group of copies with the inputs low has a clock of its own
 # that falls 1 us after its rise, as the oxide bench's does.
-set groups {early inside outside fall chain}
-set held {still}
+#
+# Each group is a deck of its own, and the decks run together. Steps are at
+# most 0.5 ns, because Y of a gate whose data comes just after the window
+# falls slowly and reads 0.29 VDD after 1 us at 0.2 and 0.5 ns steps but
+# 0.23 at 1 ns and nearly zero at 2 ns and above. The held copies take 10 ns
+# steps over their 100 us, which moves their least Y by 0.2% against 2 ns.
+set groups {
+    early {3.5u 0.5n} inside {3.5u 0.5n} outside {3.5u 0.5n} fall {3.5u 0.5n}
+    chain {3.5u 0.5n} still {102u 10n}
+}
 
-proc deck {groups stop} {
+proc deck {groups stop step} {
     set point [::whisk::domino::point $::point]
     set vdd [dict get $point vdd]
     set fanout [::whisk::domino::fanout]
@@ -96,14 +104,43 @@ proc deck {groups stop} {
             }
         }
     }
-    lappend lines .control "tran 10n $stop" {*}$measures .endc .end
+    lappend lines .control "tran $step $stop" {*}$measures .endc .end
     return [join $lines \n]
+}
+
+# Runs every deck at once, each in its own folder, and returns the output
+# and failure of each
+proc simulate {decks} {
+    set program [::whisk::devices::program]
+    if {$program eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set ::results {}
+    dict for {name text} $decks {
+        set folder [file join $::scratch $name]
+        file delete -force $folder
+        file mkdir $folder
+        ::whisk::devices::spiceinit $folder
+        set channel [open [file join $folder deck.sp] w]
+        puts $channel $text
+        close $channel
+        ::whisk::devices::spawn $program $folder deck.sp $::whisk::spice::timeout \
+            [list apply {{name output reason} {dict set ::results $name [list $output $reason]}} $name]
+    }
+    while {[dict size $::results] < [dict size $decks]} {
+        vwait ::results
+    }
+    dict for {name result} $::results {
+        set channel [open [file join $::scratch $name output.log] w]
+        puts -nonewline $channel [lindex $result 0]
+        close $channel
+    }
+    return $::results
 }
 
 # Figures of the second simulation, each the worst over its copies: the
 # highest FN and Y at the window, the lowest FP, Y at the next arrival and
-# held Y. The held copies run alone, because their 100 us would slow the
-# others' transient.
+# held Y
 set picks {
     fnpeak {early max} fpearly {early min} fpfall {fall min}
     inside {inside max} outside {outside min} still {still min}
@@ -112,24 +149,39 @@ set picks {
 proc second {} {
     if {![info exists ::second]} {
         set fanout [::whisk::domino::fanout]
-        set values {}
-        foreach {name groups stop} [list run $::groups 5u held $::held 102u] {
+        set decks {}
+        set expected {}
+        dict for {group timing} $::groups {
+            dict set decks $group [deck [list $group] {*}$timing]
             set names {}
-            foreach {group name} {chain fell fall rise} {
-                if {$group in $groups} {
-                    lappend names $name
-                }
+            if {$group eq "chain"} {
+                lappend names fell
+            } elseif {$group eq "fall"} {
+                lappend names rise
             }
             dict for {figure source} $::picks {
-                if {[lindex $source 0] in $groups} {
+                if {[lindex $source 0] eq $group} {
                     for {set copy 1} {$copy <= $fanout} {incr copy} {
                         lappend names $figure$copy
                     }
                 }
             }
-            lassign [::whisk::spice::simulate [file join $::scratch $name] [deck $groups $stop]] output reason
-            set values [dict merge $values [::whisk::spice::parse $output $names $reason]]
+            dict set expected $group $names
         }
+        set values {}
+        set faults {}
+        dict for {group result} [simulate $decks] {
+            lassign $result output reason
+            if {[catch {::whisk::spice::parse $output [dict get $expected $group] $reason} found]} {
+                lappend faults "$group: $found"
+            } else {
+                set values [dict merge $values $found]
+            }
+        }
+        if {[llength $faults]} {
+            error [join $faults \n]
+        }
+
         set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
         dict for {figure source} $::picks {
             set found {}
@@ -235,8 +287,9 @@ test dominocheck-chain {the chain delay of dinv_1 is that of the second simulati
 
 # CLK of the copies with the inputs low falls 1 us after its rise, into the
 # state the chain bench's third cycle leaves: Y high and FN drained to
-# CLKN. The bench's F source stands in for six of the eight gates, so the
-# two must agree closely, and one gate more on the driver would add 11%.
+# CLKN. The bench's F source stands in for every gate past the two stages,
+# so the two must agree closely. One gate more on the driver (F drawing
+# fanout-1 times the first stage's current) reads 1.09.
 test dominocheck-rise {the CLKN rise of the dinv_1 chain is that of the second simulation, within 5%} -body {
     set expected [dict get [second] rise]
     set figure [dict get [study chain] dinv_1_rise]

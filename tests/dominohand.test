@@ -16,22 +16,22 @@ set schematic sc8t
 
 # Held: the bench averages the tenth millisecond of evaluation, once FP has
 # recovered from the CLKN edge that coupled it below ground, and there it
-# reads 0.94 to 0.99 of the hand figures at tt. A band of 0.8 to 1.25 takes
+# reads 0.93 to 0.99 of the hand figures at tt. A band of 0.8 to 1.25 takes
 # that with room for the leakage of the nodes between devices, which the
 # hand leaves out, while a current or a ratio twice or half as large reads
-# at least 1.88 or at most 0.49.
+# at least 1.87 or at most 0.49.
 #
-# Evaluated: the bench reads 1.14 (dinv_1) and 1.22 (dnand2_1) of the hand
+# Evaluated: the bench reads 1.14 (dinv_1) and 1.19 (dnand2_1) of the hand
 # figure. The hand leaves out FN, which R_p holds near VDD from VPWR
 # against the leakage of the keeper stack and of its own diffusions, about
-# 1e-14 A a gate of FN at tt. That only adds, so the band reaches to 1.5,
-# and a current twice or half as large reads at least 2.27 or at most 0.61.
+# 1e-14 A for each FN at tt. That only adds, so the band reaches to 1.5,
+# and a current twice or half as large reads at least 2.27 or at most 0.60.
 #
-# Rise: the chain reads 1.02 (dinv_1) and 1.28 (dnand2_1) of the hand
+# Rise: the chain reads 1.02 (dinv_1) and 1.30 (dnand2_1) of the hand
 # figure. Once R_p has raised FNB ahead of CLKN, E_nB conducts and CLKN
 # also charges N1 of dnand2_1, which the hand leaves out. A band of 0.8 to
-# 1.6 takes that, while a rise twice or half as long reads at least 2.03 or
-# at most 0.64, and CLKN's fall through the driver's nMOS (6.4 ns) in
+# 1.6 takes that, while a rise twice or half as long reads at least 2.05 or
+# at most 0.65, and CLKN's fall through the driver's nMOS (7.8 ns) in
 # place of its rise would read 0.04.
 set bands {current {0.8 1.25} ratio {0.8 1.25} evaluated {0.8 1.5} rise {0.8 1.6}}
 
@@ -40,8 +40,8 @@ set bands {current {0.8 1.25} ratio {0.8 1.25} evaluated {0.8 1.5} rise {0.8 1.6
 # Chains that carry the settled current of a state, each from the supply to
 # ground and listed as its bias and devices. With the keepers, FN sits at
 # CLKN (0 V) and Y at VDD, so R_p, E_n and KP_p leak with VDD across them.
-# FP floats between KP_p and R_n at about 30 mV, which moves KP_p's current
-# by less than 1%. Bare, FN stays near VDD and E_n holds Y within 70 mV of
+# FP floats between KP_p and R_n at 30 to 40 mV, which moves KP_p's current
+# by less than 1%. Bare, FN stays near VDD and E_n holds Y within 60 mV of
 # ground against P_p, which conducts with its gate on FP at 0 V.
 #
 # Evaluated, Y is low and KP_p holds FP at CLK (VDD), so R_n leaks from CLK
