@@ -11,8 +11,8 @@ set schematic sc8t
 set window [dict get [::whisk::table::entry dinv_1] arrival]
 set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::domino::arrivals $window] + 1}]]
 
-# A second simulation of dinv_1 for the study's oxide, arrival, hold and
-# chain figures, written here with absolute times and without the benches'
+# A second simulation of dinv_1 for the study's oxide, arrival, hold, chain
+# and CLKN rise figures, written here with absolute times and without the benches'
 # own measures, on transients from the operating point. CLK rises at 2 us.
 # Each group has a dclkdrv_1 of its own with the cell table's fanout of
 # dinv_1 gates on it, every one placed, where the benches place one and an
@@ -28,9 +28,10 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 #
 # Each group is a deck of its own, and the decks run together. Steps are at
 # most 0.5 ns, because Y of a gate whose data comes just after the window
-# falls slowly and reads 0.29 VDD after 1 us at 0.2 and 0.5 ns steps but
-# 0.23 at 1 ns and nearly zero at 2 ns and above. The held copies take 10 ns
-# steps over their 100 us, which moves their least Y by 0.2% against 2 ns.
+# falls slowly and reads 0.29 VDD after 1 us at 0.2 and 0.5 ns steps, but
+# 0.23 to 0.25 at 1 ns and under 0.02 at 2 ns and above. The held copies
+# take 10 ns steps over their 100 us, which moves the hold bench's least Y
+# by 0.2% against 2 ns steps.
 set groups {
     early {3.5u 0.5n} inside {3.5u 0.5n} outside {3.5u 0.5n} fall {3.5u 0.5n}
     chain {3.5u 0.5n} still {102u 10n}
@@ -146,54 +147,63 @@ set picks {
     inside {inside max} outside {outside min} still {still min}
 }
 
+# The decks run once, and a failed run fails every test that needs it.
 proc second {} {
     if {![info exists ::second]} {
-        set fanout [::whisk::domino::fanout]
-        set decks {}
-        set expected {}
-        dict for {group timing} $::groups {
-            dict set decks $group [deck [list $group] {*}$timing]
-            set names {}
-            if {$group eq "chain"} {
-                lappend names fell
-            } elseif {$group eq "fall"} {
-                lappend names rise
-            }
-            dict for {figure source} $::picks {
-                if {[lindex $source 0] eq $group} {
-                    for {set copy 1} {$copy <= $fanout} {incr copy} {
-                        lappend names $figure$copy
-                    }
+        set ::second [list [catch {measure} result] $result]
+    }
+    lassign $::second code result
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+proc measure {} {
+    set fanout [::whisk::domino::fanout]
+    set decks {}
+    set expected {}
+    dict for {group timing} $::groups {
+        dict set decks $group [deck [list $group] {*}$timing]
+        set names {}
+        if {$group eq "chain"} {
+            lappend names fell
+        } elseif {$group eq "fall"} {
+            lappend names rise
+        }
+        dict for {figure source} $::picks {
+            if {[lindex $source 0] eq $group} {
+                for {set copy 1} {$copy <= $fanout} {incr copy} {
+                    lappend names $figure$copy
                 }
             }
-            dict set expected $group $names
         }
-        set values {}
-        set faults {}
-        dict for {group result} [simulate $decks] {
-            lassign $result output reason
-            if {[catch {::whisk::spice::parse $output [dict get $expected $group] $reason} found]} {
-                lappend faults "$group: $found"
-            } else {
-                set values [dict merge $values $found]
-            }
-        }
-        if {[llength $faults]} {
-            error [join $faults \n]
-        }
-
-        set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
-        dict for {figure source} $::picks {
-            set found {}
-            for {set copy 1} {$copy <= $fanout} {incr copy} {
-                lappend found [dict get $values $figure$copy]
-            }
-            dict set worst $figure [::tcl::mathfunc::[lindex $source 1] {*}$found]
-        }
-        dict set worst fpfloor [expr {min([dict get $worst fpearly], [dict get $worst fpfall])}]
-        set ::second $worst
+        dict set expected $group $names
     }
-    return $::second
+    set values {}
+    set faults {}
+    dict for {group result} [simulate $decks] {
+        lassign $result output reason
+        if {[catch {::whisk::spice::parse $output [dict get $expected $group] $reason} found]} {
+            lappend faults "$group: $found"
+        } else {
+            set values [dict merge $values $found]
+        }
+    }
+    if {[llength $faults]} {
+        error [join $faults \n]
+    }
+
+    set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
+    dict for {figure source} $::picks {
+        set found {}
+        for {set copy 1} {$copy <= $fanout} {incr copy} {
+            lappend found [dict get $values $figure$copy]
+        }
+        dict set worst $figure [::tcl::mathfunc::[lindex $source 1] {*}$found]
+    }
+    dict set worst fpfloor [expr {min([dict get $worst fpearly], [dict get $worst fpfall])}]
+    return $worst
 }
 
 proc study {bench} {
