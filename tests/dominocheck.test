@@ -193,7 +193,10 @@ proc measure {} {
     if {[llength $faults]} {
         error [join $faults \n]
     }
+    return [worst $values $fanout]
+}
 
+proc worst {values fanout} {
     set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
     dict for {figure source} $::picks {
         set found {}
@@ -239,6 +242,28 @@ test dominocheck-limits-sign {figures of opposite sign or against zero are refus
         expr {[catch {within fp {*}$pair}] ? "refused" : "taken"}
     }
 } -result {refused refused refused}
+
+# Two copies with unequal figures, in both orders
+test dominocheck-worst {the worst copy is taken whichever comes first} -body {
+    set found {}
+    foreach order {0 1} {
+        set values {fell 1 rise 1}
+        foreach {figure low high} {fnpeak 0.9 1.0 fpearly -0.2 -0.1 fpfall -0.3 -0.15
+                inside 0.01 0.02 outside 0.5 0.6 still 0.95 0.97} {
+            set pair [expr {$order ? [list $high $low] : [list $low $high]}]
+            dict set values ${figure}1 [lindex $pair 0]
+            dict set values ${figure}2 [lindex $pair 1]
+        }
+        if {$order} {
+            dict set values fpearly1 -0.4
+        }
+        set picked [worst $values 2]
+        lappend found [lmap figure {fnpeak fpearly fpfall inside outside still fpfloor} {
+            dict get $picked $figure
+        }]
+    }
+    set found
+} -result {{1.0 -0.2 -0.3 0.02 0.5 0.95 -0.3} {1.0 -0.4 -0.3 0.02 0.5 0.95 -0.4}}
 
 # FIGURES AGAINST THE SECOND SIMULATION
 
