@@ -1,7 +1,7 @@
 * domino chain: two stages of dinv_1 and of dnand2_1, each followed by inv_1, CLKN from dclkdrv_1, over three clock cycles
 
 .option gmin=1e-15
-.param fanout=10
+.param fanout=8
 
 * CLOCK PERIOD 2 US, EVALUATION IN ITS SECOND HALF
 .param half=1u edge=1n
@@ -36,7 +36,8 @@ Xnandload ynand2 0 0 vpwr vpwr loadnand whisk_sc8t__inv_1
 * Fall: the share of VDD by which Y of the second stage fell at the end of
 * both evaluations with data, taken at the higher Y. High: its lowest in the
 * precharges that follow them and over the third cycle. Delay: CLK rise to
-* the fall of that Y in the second cycle, printed only where it fell.
+* the fall of that Y in the second cycle, printed only where it had
+* precharged before it and fell.
 * Rise: CLKN from 20% to 80% of VDD as CLK falls after the third cycle,
 * with every gate on the driver holding Y high, printed only where CLKN
 * stood below 20% before the edge and above 80% at the end.
@@ -64,7 +65,7 @@ if (inv_before < low) & (inv_after > high)
   let dinv_1_rise = inv_rise
   print dinv_1_rise
 end
-if end2 < half
+if (end2 < half) & (pre1 > half)
   meas tran inv_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(yinv2) val=$&half td=2.5u fall=1
   let dinv_1_delay = inv_delay
   print dinv_1_delay
@@ -87,7 +88,7 @@ if (nand_before < low) & (nand_after > high)
   let dnand2_1_rise = nand_rise
   print dnand2_1_rise
 end
-if end2 < half
+if (end2 < half) & (pre1 > half)
   meas tran nand_delay trig v(clk) val=$&half td=2.5u rise=1 targ v(ynand2) val=$&half td=2.5u fall=1
   let dnand2_1_delay = nand_delay
   print dnand2_1_delay

@@ -1,11 +1,11 @@
 * domino oxide: the highest voltage across any gate oxide of dinv_1 and dnand2_1, and the lowest FP, CLKN from dclkdrv_1
 
 .option gmin=1e-15
-.param fanout=10
+.param fanout=8
 
 * Two clock cycles of 2 us, data rising with CLK in the first and staying
-* low in the second. FN rises above VDD on the data edge and FP falls below
-* ground on the CLKN edge.
+* low in the second. FN rises above VDD on the data edge, and the clock
+* edges couple FP below ground.
 Vclk clk 0 pulse(0 {vdd} 1u 1n 1n {1u-1n} 2u)
 Vdata data 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
 Vpwr vpwr 0 {vdd}
@@ -148,7 +148,8 @@ let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
 let across = vecmax(abs(v(clk) - 0))
 let dnand2_1 = (dnand2_1 + across + abs(dnand2_1 - across)) / 2
 
-* FP falls below ground as CLKN falls, through the gate overlap of R_n
+* FP is coupled below ground through R_n as CLKN falls, and through KP_p
+* as CLK falls while CLKN is still low
 let dinv_1_fp = vecmin(v(xinv.fp))
 let dnand2_1_fp = vecmin(v(xnand.fp))
 print dinv_1 dnand2_1 dinv_1_fp dnand2_1_fp

@@ -53,7 +53,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__inv_1
         keepers     {KE_n KP_p}
-        arrival     50
+        arrival     20
     }
     dnand2_1 {
         function    {Y = !(A & B & CLK)}
@@ -64,7 +64,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__nand2_1
         keepers     {KE_n KP_p}
-        arrival     100
+        arrival     20
     }
     buf_2 {
         function    {X = A}
@@ -130,7 +130,7 @@ set cells {
         domains     {domino}
         release     1
         peer        sky130_fd_sc_hd__clkinv_1
-        fanout      10
+        fanout      8
     }
 }
 

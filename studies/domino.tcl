@@ -15,8 +15,8 @@ namespace eval ::whisk::domino {
     # DOMAIN
     # The supply chosen by the study at each corner of the domino domain
     variable domain {
-        tt {process tt temp 25 vdd 0.62}
-        ss {process ss temp 100 vdd 0.56}
+        tt {process tt temp 25 vdd 0.70}
+        ss {process ss temp 100 vdd 0.63}
     }
     variable lowest {tt 0.30}           ;# where the reference study's sweeps run
     # 10 mV steps where the chain and hold criteria meet, 50 mV elsewhere
@@ -32,7 +32,7 @@ namespace eval ::whisk::domino {
     variable inverter inv_1
     variable driver dclkdrv_1
     variable schematics {sc8t sc7t}     ;# source and width-rule dense
-    variable fanouts {2 4 6 8 10 12 16} ;# gates on one driver, in the sweep
+    variable fanouts {2 4 6 8 10 12 16 24 32} ;# gates on one driver, in the sweep
     variable benches {
         hold    {keepers bare}
         current {keepers bare}
@@ -359,8 +359,8 @@ proc ::whisk::domino::run {run} {
     lassign [simulate $where [deck $bench $point $schematic $variant]] output reason
     set values [parse $output [names $bench] $reason]
 
-    # A chain that fell must say how long it took. CLKN's rise is printed
-    # where CLKN reached 80% of VDD.
+    # A chain that precharged and fell must say how long it took. CLKN's
+    # rise is printed where CLKN reached 80% of VDD.
     if {$bench eq "chain"} {
         foreach cell $cells {
             foreach name [list ${cell}_delay ${cell}_rise] {
@@ -375,8 +375,9 @@ proc ::whisk::domino::run {run} {
                         error "$run: garbled result line \"[string trim $line]\""
                     }
                     dict set values $name $value
-                } elseif {$name eq "${cell}_delay" && [dict get $values ${cell}_fall] > 0.5} {
-                    error "$run: the second $cell stage fell and printed no $name"
+                } elseif {$name eq "${cell}_delay" && [dict get $values ${cell}_fall] > 0.5
+                        && [dict get $values ${cell}_high] > 0.5} {
+                    error "$run: the second $cell stage precharged and fell and printed no $name"
                 }
             }
         }
@@ -418,7 +419,8 @@ proc ::whisk::domino::recall {run} {
     set expected [names $bench]
     if {$bench eq "chain"} {
         foreach cell $cells {
-            if {[dict exists $values ${cell}_fall] && [dict get $values ${cell}_fall] > 0.5} {
+            if {[dict exists $values ${cell}_fall] && [dict get $values ${cell}_fall] > 0.5
+                    && [dict exists $values ${cell}_high] && [dict get $values ${cell}_high] > 0.5} {
                 lappend expected ${cell}_delay
             }
         }
