@@ -37,10 +37,10 @@ Findings of the first review
      - The domino supply and sizes come from a schematic operating-point
        study with a chain bench at both corners.
      - ``benches/domino_chain.sp`` on the schematics of dinv_1 and dnand2_1,
-       run by ``make domino`` at tt 0.62 V and ss 0.56 V in CI. The report
+       run by ``make domino`` at tt 0.70 V and ss 0.63 V in CI. The report
        fails the studies stage when the second stage does not evaluate,
        precharge or hold within the 2 us period (``doc/domino.rst``), on the
-       source and dense schematics, with CLKN from dclkdrv_1 at ten gates.
+       source and dense schematics, with CLKN from dclkdrv_1 at eight gates.
        The chain row waits for the drawn cells.
    * - D3
      - The hold row at ss alone may pass with the keeper's contact removed.
@@ -50,10 +50,9 @@ Findings of the first review
      - ``benches/domino_hold.sp`` on the schematics with the keepers and
        without KE_n and KP_p, run by ``make domino`` at both corners. Without
        them the hold falls under 0.9 VDD at one corner or both for each cell
-       on the source schematic, and the report fails the studies stage when
-       it holds at both. The dense dnand2_1 holds at both corners without
-       them, a listed miss (``domino:sc7t:dnand2_1`` rows). The hold row and
-       the keeper-contact fault wait for the drawn cells.
+       on both schematics, and the report fails the studies stage when it
+       holds at both. The hold row and the keeper-contact fault wait for the
+       drawn cells.
    * - D4
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
@@ -139,8 +138,8 @@ and listed the case in ``signoff/pending`` under ``review:``.
        chain is simulated at both corners. Written into the cell table's
        description of ``arrival``.
      - not built yet. The window is measured on both schematics with CLKN
-       from dclkdrv_1 (50 ns for dinv_1 and 100 ns for dnand2_1, the least
-       over corners, ``make domino``) and stands in the cell table.
+       from dclkdrv_1 (20 ns for both cells, the least over corners and
+       schematics, ``make domino``) and stands in the cell table.
    * - R2
      - Benches drive CLKN from an ideal source, but in a block dclkdrv_1
        carries every evaluation current, so precharge waits on CLKN and
@@ -150,7 +149,7 @@ and listed the case in ``signoff/pending`` under ``review:``.
        and that limit. dclkdrv_1 moves to release 1 in ``cells/cells.tcl``.
      - covered at schematic level. Every bench of ``make domino`` drives
        CLKN from dclkdrv_1 (``cells/dclkdrv_1/dclkdrv_1.cdl``) at the
-       fanout of the cell table, 10, and the study runs the chain one
+       fanout of the cell table, 8, and the study runs the chain one
        fanout step past it, which must fail (``benches/domino_*.sp``,
        ``tests/domino.test``). ``tests/dominocheck.test`` places every gate
        on the driver, and ``tests/dominohand.test`` holds CLKN's rise time to
@@ -164,13 +163,13 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - The operating-point study runs on the source schematic and on its
        width-rule dense schematic, and sizes and supply are locked only when
        both meet every criterion.
-     - covered at schematic level, with one miss. ``whisk/schematic.tcl``
-       writes the dense schematics, and ``make domino`` runs every bench on
-       both (``tests/schematic.test``, ``tests/domino.test``). Every short
-       device is drawn at 0.52 or 0.54 um, which the rule takes to 0.42 um,
-       so no domino device becomes a special device. Without its keepers the
-       dense dnand2_1 still holds Y over 100 us, so its hold bench does not
-       see the keepers there (listed under ``domino:sc7t:dnand2_1``).
+     - covered at schematic level. ``whisk/schematic.tcl`` writes the dense
+       schematics, and ``make domino`` runs every bench on both and fails
+       on any criterion unmet on either (``tests/schematic.test``,
+       ``tests/domino.test``). Every short device is drawn at 0.52 or 0.54
+       um, which the rule takes to 0.42 um, so no domino device becomes a
+       special device. Both schematics meet every criterion at the chosen
+       supply (``doc/domino.rst``).
    * - R4
      - After evaluation, R_n leaks from CLK through KP_p and FP to VGND,
        which a VPWR-only reading misses. Stepped and settled vectors never

@@ -90,10 +90,10 @@ pull-up is pfet_01v8_hvt, so the library rule holds without a deviation.
      - 2.60 / 0.15
      - 2.12 / 0.15
    * - MP0
-     - pfet_01v8_hvt, two fingers
+     - pfet_01v8_hvt
      - VPWR to CLKN, gate CLK
-     - 2.00 / 0.15
-     - 1.56 / 0.15
+     - 0.54 / 0.15
+     - 0.42 / 0.15
 
 The gate of C_i sits on FN and its source and drain on A. With FN near VDD
 and A low the channel is inverted, which is where an input edge must couple
@@ -110,12 +110,12 @@ special device, binned only from 0.36 to 0.42 um, which is not a scaled copy
 of the standard one.
 
 The first sizes of the study (every short device at 0.42 um) turned into
-those special devices in sc7t. There the dnand2_1 chain did not evaluate
-its second stage at tt, and the dinv_1 hold fell under 0.9 VDD at tt, while
-the source schematic passed both. That run used the source benches with
-ideal clocks and is not kept in the repository. We therefore draw every
-short device of the domino cells at 0.52 um (nMOS) or 0.54 um (pMOS), which
-the rule takes to exactly 0.42 um. The dense cells then hold the same kinds
+those special devices in sc7t. There, at tt 0.62 V, the dnand2_1 chain did
+not evaluate its second stage and the dinv_1 hold fell under 0.9 VDD, while
+the source schematic passed both. That exploratory run used the earlier
+benches with ideal clocks and is not kept in the repository. We therefore
+draw every short device of the domino cells at 0.52 um (nMOS) or 0.54 um
+(pMOS), which the rule takes to exactly 0.42 um. The dense cells then hold the same kinds
 of device as the source, each at about 0.8 of its width, and their figures
 follow the source closely (table below). Devices wider than a band are
 drawn in fingers of 0.52 um or more for the same reason.
@@ -125,38 +125,39 @@ Clock driver and fanout
 
 In every bench CLK comes from an ideal source and drives both the cells'
 CLK and the input of a dclkdrv_1, whose output is CLKN. Each bench states
-``.param fanout=10``, the number of domino gates on one driver. The gates
+``.param fanout=8``, the number of domino gates on one driver. The gates
 that the bench does not watch switch exactly as one that it does, so the
 bench places that one gate with a 0 V source in its CLKN and an F source
 that draws fanout-1 times its current from CLKN (fanout-2 times the first
 stage's current in the chain). The second simulation of
 ``tests/dominocheck.test`` places every gate instead.
 
-Evaluation and precharge set the fanout in different ways.
+The driver is skewed as the plan draws it: a wide pull-down of four 0.65 um
+fingers and the minimum pull-up of the domino cells (0.54 um, which the
+width rule takes to 0.42 um). Evaluation and precharge load it in different
+ways.
 
 - At CLK rise every gate on the driver dumps the charge of its Y into CLKN
-  through E_n. With ten gates CLKN rises by a few hundred mV for some tens
-  of ns, E_n of the first stage loses gate drive, and the next stage's
-  input arrives later against its keeper. This sets the limit. The dnand2_1
-  chain at tt on sc8t is the first to fail, at twelve gates.
-- At CLK fall the driver's pull-up recharges CLKN, and R_n only pulls FP down
-  once CLKN has risen. With a minimum pfet_01v8_hvt (0.42 / 0.15) CLKN
-  reached only 0.35 V of 0.62 V half a microsecond into precharge with four
-  gates attached (exploratory run), so Y of the first stage did not
-  precharge and the next stage started evaluation with its input high. The
-  pull-up is therefore 2.00 um in two fingers, about three quarters of the
-  pull-down's width, and the driver is skewed by the kit's devices rather
-  than by size: the hvt pMOS carries 12 to 17 times less current per um than
-  the nFET at these supplies. CLKN then rises from 20% to 80% of VDD in 190
-  ns (dinv_1) and 243 ns (dnand2_1) at tt with ten gates.
+  through E_n. CLKN rises for some tens of ns, E_n of the first stage loses
+  gate drive, and the next stage's input arrives later against its keeper.
+- At CLK fall the pull-up recharges CLKN, and R_n only pulls FP down once
+  CLKN has risen. With eight gates CLKN rises from 20% to 80% of VDD in 95
+  to 217 ns, against 1 us of precharge.
 
-The study runs the chain at 2, 4, 6, 8, 10, 12 and 16 gates on one driver
-(``make domino-sweep``, fanout table), and ``make domino`` runs it at the
-stated fanout and at the next step, which must fail somewhere. Ten gates
-meet criterion 2 at both corners on both schematics, and twelve do not
-(dnand2_1 on sc8t at tt, second stage not evaluated). The cell table gives
-dclkdrv_1 a fanout of 10, which the characteriser will write as the
-max_fanout of its output.
+The study runs the chain at 2, 4, 6, 8, 10, 12, 16, 24 and 32 gates on one
+driver (``make domino-sweep``, fanout table), and ``make domino`` runs it
+at the stated fanout and at the next step, which must fail somewhere.
+Eight gates meet criterion 2 at both corners on both schematics. With ten,
+the dense dnand2_1 chain at ss does not evaluate its second stage. The cell
+table gives dclkdrv_1 a fanout of 8, which the characteriser will write as
+the max_fanout of its output.
+
+A wider pull-up carries more gates (28 with 2.00 um in two fingers, in
+exploratory runs at this supply), and at the first supply of the study,
+0.62 V, the minimum pull-up could not recharge CLKN for four gates within
+the 1 us of precharge. At 0.70 V it serves eight, so the driver keeps the
+plan's minimum pull-up and a block places one dclkdrv_1 for every eight
+domino gates.
 
 Supply
 ------
@@ -170,11 +171,11 @@ Supply
      - temperature
    * - typical
      - tt
-     - 0.62 V
+     - 0.70 V
      - 25 C
    * - slow
      - ss
-     - 0.56 V
+     - 0.63 V
      - 100 C
 
 The slow supply is 0.9 of the typical one, as in the static domain. The clock
@@ -195,7 +196,7 @@ Criteria
 --------
 
 Figures are those of ``reports/domino.rst``, with Y as a share of VDD, at
-ten gates on one driver.
+eight gates on one driver.
 
 .. list-table:: The plan's five criteria at the chosen supply
    :header-rows: 1
@@ -210,17 +211,17 @@ ten gates on one driver.
    * - 1. highest voltage across a gate oxide
      - 1.8 V
      - sc8t
-     - 0.998 V
-     - 0.902 V
-     - 1.002 V
-     - 0.901 V
+     - 1.162 V
+     - 1.036 V
+     - 1.177 V
+     - 1.045 V
    * -
      -
      - sc7t
-     - 1.023 V
-     - 0.922 V
-     - 1.007 V
-     - 0.907 V
+     - 1.189 V
+     - 1.062 V
+     - 1.180 V
+     - 1.051 V
    * - 2. chain, fall of the second stage's Y by the end of evaluation
      - 0.9 or more
      - both
@@ -231,102 +232,102 @@ ten gates on one driver.
    * - 2. chain, second stage's Y after precharge and with data low
      - 0.9 or more
      - sc8t
-     - 0.977
-     - 0.975
-     - 0.973
-     - 0.968
+     - 0.956
+     - 0.962
+     - 0.951
+     - 0.954
    * -
      -
      - sc7t
-     - 0.976
-     - 0.976
-     - 0.969
-     - 0.968
+     - 0.956
+     - 0.963
+     - 0.949
+     - 0.951
    * - 3. supply current with the input low, bare over keepers
      - 100 or more
      - sc8t
-     - 848
-     - 601
-     - 499
-     - 302
+     - 4522
+     - 1724
+     - 2388
+     - 1017
    * -
      -
      - sc7t
-     - 776
-     - 400
-     - 458
-     - 198
+     - 2962
+     - 1271
+     - 2282
+     - 654
    * - 4. least Y over 100 us of evaluation, input low
      - 0.9 or more
      - sc8t
-     - 0.973
-     - 0.972
-     - 0.970
-     - 0.970
+     - 0.953
+     - 0.958
+     - 0.951
+     - 0.954
    * -
      -
      - sc7t
-     - 0.973
-     - 0.974
-     - 0.970
-     - 0.971
+     - 0.952
+     - 0.958
+     - 0.949
+     - 0.955
    * - 4. the same without KE_n and KP_p
      - under 0.9 at one corner
      - sc8t
-     - 0.716
-     - 0.500
-     - 0.950
-     - 0.831
+     - 0.405
+     - 0.226
+     - 0.874
+     - 0.504
    * -
      -
      - sc7t
-     - 0.718
-     - 0.807
-     - **0.948**
-     - **0.949**
+     - 0.350
+     - 0.451
+     - 0.845
+     - 0.893
 
-Criterion 5 is the section "At 0.30 V" below.
-
-Every criterion holds on both schematics except one. Without its keepers
-the dense dnand2_1 still holds Y above 0.9 VDD for 100 us at both corners,
-so on sc7t its hold bench does not see the keepers. The keeperless cell
-does fail in the end: its settled current is that of P_p fully on against
-E_n (10.8 nA at tt against 53 fA with the keepers), and Y is low by the
-tenth millisecond. In the first 100 us the CLKN edge has coupled FP below
-ground through R_n, so P_p is several times stronger than once FP has
-recovered. The miss stands in ``signoff/pending`` under
-``review:dense_keeper_race``. In exploratory runs a stronger E_n stack
-(1.30 um, two fingers) left the keeperless dense dnand2_1 at 0.935 VDD at
-tt, and with C_i at 0.42 um it also stopped the sc8t chain at tt, because
-its gate capacitance on FN takes coupling from C_i.
+Criterion 5 is the section "At 0.30 V" below. Every criterion holds on both
+schematics.
 
 The chain is two stages of the same cell with inv_1 between them and inv_1
-as the load, over three clock cycles, on one driver with ten gates. Data
+as the load, over three clock cycles, on one driver with eight gates. Data
 rises with CLK in the first two cycles and stays low in the third. In
 dnand2_1 both inputs of the second stage come from one inverter, which
 loads it with two C_i and is the slowest case.
 
-.. list-table:: Chain delay, CLK rise to the fall of the second stage
+.. list-table:: Chain delay (CLK rise to the fall of the second stage) and CLKN rise
    :header-rows: 1
 
    * - schematic
+     - figure
      - dinv_1 tt
      - dinv_1 ss
      - dnand2_1 tt
      - dnand2_1 ss
    * - sc8t
-     - 380 ns
-     - 257 ns
-     - 443 ns
-     - 392 ns
+     - chain delay
+     - 60.6 ns
+     - 52.0 ns
+     - 64.5 ns
+     - 74.5 ns
    * - sc7t
-     - 338 ns
-     - 262 ns
-     - 422 ns
-     - 395 ns
-
-With ideal clocks the same chains took 25 to 75 ns at tt. Most of the
-difference is the lift of CLKN while ten gates evaluate together.
+     - chain delay
+     - 58.5 ns
+     - 49.9 ns
+     - 61.7 ns
+     - 69.6 ns
+   * - sc8t
+     - CLKN rise
+     - 94.6 ns
+     - 92.4 ns
+     - 123 ns
+     - 124 ns
+   * - sc7t
+     - CLKN rise
+     - 119 ns
+     - 165 ns
+     - 154 ns
+     - 217 ns
 
 Leakage
 -------
@@ -341,7 +342,7 @@ all pins over VDD, so a pin near ground adds nothing to it. The table gives
 the source schematics with their keepers at tt. ``reports/domino.rst`` has
 both schematics, both corners and the bare cells.
 
-.. list-table:: Settled current by state and source, sc8t at tt 0.62 V
+.. list-table:: Settled current by state and source, sc8t at tt 0.70 V
    :header-rows: 1
 
    * - cell
@@ -353,74 +354,76 @@ both schematics, both corners and the bare cells.
      - total
    * - dinv_1
      - held
-     - 50.2 fA
-     - 1.96 fA
-     - -29.7 fA
+     - 52.7 fA
+     - 2.12 fA
+     - -32.1 fA
      - 0
-     - 52.1 fA
+     - 54.8 fA
    * - dinv_1
      - evaluated
-     - 21.5 fA
-     - 44.5 fA
-     - -8.96 fA
-     - 22.7 fA
-     - 88.7 fA
+     - 22.2 fA
+     - 49.0 fA
+     - -8.65 fA
+     - 22.8 fA
+     - 93.9 fA
    * - dinv_1
      - precharge
-     - 56.7 fA
-     - -10.6 fA
-     - 157 fA
+     - 54.6 fA
+     - -10.7 fA
+     - 161 fA
      - 0
-     - 214 fA
+     - 216 fA
    * - dnand2_1
      - held
-     - 60.3 fA
-     - 1.94 fA
-     - -30.7 fA
+     - 61.7 fA
+     - 2.10 fA
+     - -31.6 fA
      - 0
-     - 62.3 fA
+     - 63.8 fA
    * - dnand2_1
      - evaluated
-     - 24.4 fA
-     - 27.9 fA
-     - -1.27 fA
-     - 46.0 fA
-     - 98.3 fA
+     - 24.6 fA
+     - 30.1 fA
+     - 0.54 fA
+     - 46.4 fA
+     - 101 fA
    * - dnand2_1
      - precharge
-     - 104 fA
-     - -10.6 fA
-     - 543 fA
+     - 92.3 fA
+     - -10.7 fA
+     - 575 fA
      - 0
-     - 646 fA
+     - 667 fA
 
 A VPWR-only reading misses most of the evaluated and precharge states.
 After evaluation KP_p holds FP at CLK, so R_n leaks from CLK to ground with
-VDD across it (44.5 fA of dinv_1's 88.7 fA). In precharge CLKN is high, and
-the current into CLKN (the keeper stacks and R_n's gate side) is the largest
-part. The inputs carry about 22 fA for each C_i while they are high, in
-proportion to VDD and alike at both temperatures. We have not traced that
-current to a device mechanism. At ss the held state rises to 650 fA
-(dinv_1) and 783 fA (dnand2_1), and the evaluated dinv_1 to 1.26 pA.
+VDD across it (49 fA of dinv_1's 94 fA). In precharge CLKN is high, and the
+current into CLKN through the keeper stacks and R_n is the largest part. At
+ss the held state rises to 697 fA (dinv_1) and 814 fA (dnand2_1), and the
+evaluated dinv_1 to 1.37 pA.
+
+These are schematic figures, and they carry a floor. The CDLs give no
+diffusion areas or perimeters, and for a junction with neither the model
+code takes a saturation current of 1e-14 A, so every reverse-biased
+diffusion leaks about 10 fA whatever its size. The inputs' 22 fA for each
+C_i while they are high is that floor on the two diffusions of C_i, and it
+sits inside every other settled figure too. The extracted netlists of the
+drawn cells carry their real areas, so the Liberty leakage will not have
+it.
 
 The held current with and without the keepers is also criterion 3. Over the
-first 100 us of evaluation it is 39 to 63 pA with the keepers, most of it
+first 100 us of evaluation it is 42 to 75 pA with the keepers, most of it
 the charge that E_n draws before the keeper turns it off. Settled, the
-keepers cut the current by 2.7e4 to 3.4e5, which is of the order of the
-reference study's 10,000 or above. With a clock period of a few
-microseconds the charge of each start dominates, so the reference's ratio
-does not describe a running clock here.
-
-The held figures are held to a hand calculation in
-``tests/dominohand.test``, and the evaluated figures to a second one from
-the operating point of R_n with CLK at VDD (section Hand checks).
+keepers cut the current by 7.8e4 to 1.3e6, well above the reference study's
+10,000. With a clock period of a few microseconds the charge of each start
+dominates, so the reference's ratio does not describe a running clock here.
 
 Arrival window
 --------------
 
-The arrival bench drives the inputs of all ten gates on the driver with a 1
-ns edge at 0, 1, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 ns after CLK rise,
-and reads Y 1 us after the edge.
+The arrival bench drives the inputs of all eight gates on the driver with
+a 1 ns edge at 0, 1, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 ns after CLK
+rise, and reads Y 1 us after the edge.
 
 .. list-table:: Latest arrival that still evaluates
    :header-rows: 1
@@ -431,20 +434,23 @@ and reads Y 1 us after the edge.
      - sc7t tt
      - sc7t ss
    * - dinv_1
+     - 20 ns
+     - 20 ns
+     - 20 ns
      - 50 ns
-     - 100 ns
-     - 100 ns
-     - 200 ns
    * - dnand2_1
+     - 20 ns
+     - 50 ns
+     - 20 ns
      - 100 ns
-     - 200 ns
-     - 100 ns
-     - 200 ns
 
-The cell table gives the least window over corners and schematics: 50 ns
-for dinv_1 and 100 ns for dnand2_1. ``make domino`` fails when the table and
-the study differ. The window is measured at the steps of the list, so the
-true limit lies between the stated step and the next one.
+The cell table gives the least window over corners and schematics, 20 ns
+for both cells, and ``make domino`` fails when the table and the study
+differ. The window is measured at the steps of the list, so the true limit
+lies between 20 and 50 ns. It is shorter than at the lower supplies of the
+sweep (window column of ``reports/domino_sweep.rst``), while the chain,
+whose second stage takes its input through inv_1, evaluates at both
+corners.
 
 At 0.30 V
 ---------
@@ -453,7 +459,7 @@ At tt 0.30 V neither cell evaluates on either schematic. With data rising
 at CLK rise, Y stays at 1.03 to 1.04 VDD 1 us later, and the chain's second
 stage does not fall at all. The coupled input cannot lift FN enough there,
 because C_i is in depletion and every device is deep in subthreshold. The
-hold passes with and without the keepers (0.964 and 0.966 VDD for dinv_1 on
+hold passes with and without the keepers (0.962 and 0.963 VDD for dinv_1 on
 sc8t), because nothing conducts enough to move Y in 100 us.
 
 Hand checks

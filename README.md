@@ -126,7 +126,7 @@ beside it as a second column.
 `make domino` runs the domino operating-point study on the source and
 dense schematics of dinv_1 and dnand2_1, with CLKN from dclkdrv_1
 (`doc/domino.rst`). Each bench of `benches/domino_*.sp` runs at the chosen
-supply of each corner (tt 0.62 V 25 C, ss 0.56 V 100 C), with the cells'
+supply of each corner (tt 0.70 V 25 C, ss 0.63 V 100 C), with the cells'
 CDLs and once more with the keeper devices removed, and the hold, arrival
 and chain benches also at 0.30 V. The chain runs once more at the fanout
 step past the cell table's. Each run is one target in
@@ -138,7 +138,7 @@ met, on a chain past the stated fanout that still meets its criterion, and
 on an arrival window in the cell table that differs from the one measured.
 `make domino-sweep` runs the same benches from 0.30 V to 1.00 V at both
 corners, in steps of 10 mV from 0.50 to 0.70 V and of 50 mV elsewhere, and
-the chain at 2 to 16 gates on one driver, and writes
+the chain at 2 to 32 gates on one driver, and writes
 `build/reports/domino_sweep.rst`.
 CI leaves the sweep out, so `reports/domino_sweep.rst` is copied from a run
 of `make domino-sweep`. It names the commit it ran at and a digest of the
