@@ -152,12 +152,23 @@ the dense dnand2_1 chain at ss does not evaluate its second stage. The cell
 table gives dclkdrv_1 a fanout of 8, which the characteriser will write as
 the max_fanout of its output.
 
-A wider pull-up carries more gates (28 with 2.00 um in two fingers, in
-exploratory runs at this supply), and at the first supply of the study,
-0.62 V, the minimum pull-up could not recharge CLKN for four gates within
-the 1 us of precharge. At 0.70 V it serves eight, so the driver keeps the
-plan's minimum pull-up and a block places one dclkdrv_1 for every eight
-domino gates.
+The sizes come from exploratory runs of the chain and hold benches at the
+chosen supply, which are not kept in the repository.
+
+- A wider pull-up carries more gates (28 with 2.00 um in two fingers). At
+  the first supply of the study, 0.62 V, the minimum pull-up could not
+  recharge CLKN for four gates within the 1 us of precharge. At 0.70 V it
+  serves eight, so the driver keeps the plan's minimum pull-up, and a block
+  places one dclkdrv_1 for every eight domino gates.
+- With a pull-down of one 0.65 um finger, the lift of CLKN stopped the
+  chain at ss with eight gates. With 1.30 um the driver carried ten gates,
+  but the keeperless dense dnand2_1 then held Y at 0.937 VDD (tt) and 0.939
+  VDD (ss), so the hold bench no longer saw its keepers there. With 1.95 um
+  the dense dnand2_1 chain at ss did not precharge with ten gates. The 2.60
+  um pull-down carries eight gates and meets every criterion. Past their
+  limits the 1.95 and 2.60 um pull-downs fail on precharge (the second
+  stage's Y stays under 0.9 VDD), which the minimum pull-up drives against
+  the pull-down's drain capacitance.
 
 Supply
 ------
