@@ -302,16 +302,18 @@ test devices-project {every device of every CDL of the project loads at tt and s
     join $failures \n
 } -result {}
 
-test devices-domino {the check covers the domino schematics} -body {
+test devices-domino {the check covers the domino schematics and their clock driver} -body {
     set paths [lmap path [::whisk::devices::project] {::whisk::table::relative $path}]
-    set keys [dict keys [::whisk::devices::collect [list \
-        [file join $root cells dinv_1 dinv_1.cdl] [file join $root cells dnand2_1 dnand2_1.cdl]]]]
-    list [expr {"cells/dinv_1/dinv_1.cdl" in $paths}] [expr {"cells/dnand2_1/dnand2_1.cdl" in $paths}] \
-        [lsort -unique [lmap key $keys {
+    set cells {dinv_1 dnand2_1 dclkdrv_1}
+    set keys [dict keys [::whisk::devices::collect [lmap cell $cells {
+        file join $root cells $cell $cell.cdl
+    }]]]
+    concat [lmap cell $cells {expr {"cells/$cell/$cell.cdl" in $paths}}] \
+        [list [lsort -unique [lmap key $keys {
             list [::whisk::devices::status [simulated] tt {*}$key] \
                 [::whisk::devices::status [simulated] ss {*}$key]
-        }]]
-} -result {1 1 {{pass pass}}}
+        }]]]
+} -result {1 1 1 {{pass pass}}}
 
 # Every committed dense CDL of a domino cell of the cell table, whichever exist
 test devices-domino-dense {the check covers the dense domino schematics} -body {
