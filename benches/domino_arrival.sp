@@ -1,7 +1,7 @@
 * domino arrival: precharge and evaluation of dinv_1 and dnand2_1 with data arriving late after CLK, CLKN from dclkdrv_1
 
 .option gmin=1e-15
-.param fanout=8
+.param fanout=16
 .param arrival=0 edge=1n
 
 * CLK rises at 1 us and stays high for 1 us after the latest data edge

@@ -1,7 +1,7 @@
 * domino chain: two stages of dinv_1 and of dnand2_1, each followed by inv_1, CLKN from dclkdrv_1, over three clock cycles
 
 .option gmin=1e-15
-.param fanout=8
+.param fanout=16
 
 * CLOCK PERIOD 2 US, EVALUATION IN ITS SECOND HALF
 .param half=1u edge=1n

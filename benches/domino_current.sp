@@ -3,7 +3,7 @@
 * Gear integration, because the trapezoidal rule rings in the source
 * currents at the 1 us steps of the settled windows
 .option gmin=1e-15 method=gear
-.param fanout=8
+.param fanout=16
 
 * CLK rises at 2 us and falls at 10.002 ms. The evaluated copy of each cell
 * takes its data 10 ns after CLK rise and drops it with CLK, as the

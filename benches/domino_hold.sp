@@ -1,7 +1,7 @@
 * domino hold: Y of dinv_1 and dnand2_1 over 100 us of evaluation with the inputs low, CLKN from dclkdrv_1
 
 .option gmin=1e-15
-.param fanout=8
+.param fanout=16
 .param start=2u edge=1n
 
 * CLOCK

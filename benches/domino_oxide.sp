@@ -1,7 +1,7 @@
 * domino oxide: the highest voltage across any gate oxide of dinv_1 and dnand2_1, and the lowest FP, CLKN from dclkdrv_1
 
 .option gmin=1e-15
-.param fanout=8
+.param fanout=16
 
 * Two clock cycles of 2 us, data rising with CLK in the first and staying
 * low in the second. FN rises above VDD on the data edge, and the clock

@@ -130,7 +130,7 @@ set cells {
         domains     {domino}
         release     1
         peer        sky130_fd_sc_hd__clkinv_1
-        fanout      8
+        fanout      16
     }
 }
 

@@ -15,8 +15,8 @@ namespace eval ::whisk::domino {
     # DOMAIN
     # The supply chosen by the study at each corner of the domino domain
     variable domain {
-        tt {process tt temp 25 vdd 0.70}
-        ss {process ss temp 100 vdd 0.63}
+        tt {process tt temp 25 vdd 0.75}
+        ss {process ss temp 100 vdd 0.68}
     }
     variable lowest {tt 0.30}           ;# where the reference study's sweeps run
     # 10 mV steps where the chain and hold criteria meet, 50 mV elsewhere
@@ -32,7 +32,7 @@ namespace eval ::whisk::domino {
     variable inverter inv_1
     variable driver dclkdrv_1
     variable schematics {sc8t sc7t}     ;# source and width-rule dense
-    variable fanouts {2 4 6 8 10 12 16 24 32} ;# gates on one driver, in the sweep
+    variable fanouts {2 4 6 8 10 12 16 20 24 32} ;# gates on one driver, in the sweep
     variable benches {
         hold    {keepers bare}
         current {keepers bare}
