@@ -125,7 +125,7 @@ Clock driver and fanout
 
 In every bench CLK comes from an ideal source and drives both the cells'
 CLK and the input of a dclkdrv_1, whose output is CLKN. Each bench states
-``.param fanout=8``, the number of domino gates on one driver. The gates
+``.param fanout=16``, the number of domino gates on one driver. The gates
 that the bench does not watch switch exactly as one that it does, so the
 bench places that one gate with a 0 V source in its CLKN and an F source
 that draws fanout-1 times its current from CLKN (fanout-2 times the first
@@ -141,34 +141,36 @@ ways.
   through E_n. CLKN rises for some tens of ns, E_n of the first stage loses
   gate drive, and the next stage's input arrives later against its keeper.
 - At CLK fall the pull-up recharges CLKN, and R_n only pulls FP down once
-  CLKN has risen. With eight gates CLKN rises from 20% to 80% of VDD in 95
-  to 217 ns, against 1 us of precharge.
+  CLKN has risen. With sixteen gates CLKN rises from 20% to 80% of VDD in
+  83 to 211 ns, against 1 us of precharge.
 
-The study runs the chain at 2, 4, 6, 8, 10, 12, 16, 24 and 32 gates on one
-driver (``make domino-sweep``, fanout table), and ``make domino`` runs it
-at the stated fanout and at the next step, which must fail somewhere.
-Eight gates meet criterion 2 at both corners on both schematics. With ten,
-the dense dnand2_1 chain at ss does not evaluate its second stage. The cell
-table gives dclkdrv_1 a fanout of 8, which the characteriser will write as
-the max_fanout of its output.
+The study runs the chain at 2, 4, 6, 8, 10, 12, 16, 20, 24 and 32 gates on
+one driver (``make domino-sweep``, fanout table), and ``make domino`` runs
+it at the stated fanout and at the next step, which must fail somewhere.
+Sixteen gates meet criterion 2 at both corners on both schematics. With
+twenty, the dense dnand2_1 chain at ss does not precharge its second stage
+(0.814 VDD). The cell table gives dclkdrv_1 a fanout of 16, which the
+characteriser will write as the max_fanout of its output.
 
-The sizes come from exploratory runs of the chain and hold benches at the
-chosen supply, which are not kept in the repository.
+The sizes come from exploratory runs of the chain and hold benches, which
+are not kept in the repository.
 
-- A wider pull-up carries more gates (28 with 2.00 um in two fingers). At
-  the first supply of the study, 0.62 V, the minimum pull-up could not
-  recharge CLKN for four gates within the 1 us of precharge. At 0.70 V it
-  serves eight, so the driver keeps the plan's minimum pull-up, and a block
-  places one dclkdrv_1 for every eight domino gates.
-- With a pull-down of one 0.65 um finger, the lift of CLKN stopped the
-  chain at ss with eight gates. With 1.30 um the driver carried ten gates,
-  but the keeperless dense dnand2_1 then held Y at 0.937 VDD (tt) and 0.939
-  VDD (ss), so the hold bench no longer saw its keepers there. With 1.95 um
-  the dense dnand2_1 chain at ss did not precharge with ten gates. The 2.60
-  um pull-down carries eight gates and meets every criterion. Past their
-  limits the 1.95 and 2.60 um pull-downs fail on precharge (the second
-  stage's Y stays under 0.9 VDD), which the minimum pull-up drives against
-  the pull-down's drain capacitance.
+- At the first supply of the study, 0.62 V, the minimum pull-up could not
+  recharge CLKN for four gates within the 1 us of precharge. A pull-up of
+  2.00 um in two fingers carried ten gates there, and 28 at 0.70 V. At the
+  chosen supply the minimum pull-up serves sixteen, so the driver keeps the
+  plan's minimum pull-up.
+- At 0.70 V, with the minimum pull-up, a pull-down of one 0.65 um finger let
+  the lift of CLKN stop the chain at ss with eight gates. With 1.30 um the
+  driver carried ten gates, but the keeperless dense dnand2_1 then held Y at
+  0.937 VDD (tt) and 0.939 VDD (ss), so the hold bench no longer saw its
+  keepers there. With 1.95 um the dense dnand2_1 chain at ss did not
+  precharge with ten gates, and with 2.60 um it did not precharge with ten
+  either but met every criterion with eight. Past their limits the 1.95 and
+  2.60 um pull-downs fail on precharge (the second stage's Y stays under 0.9
+  VDD), which the minimum pull-up drives against the pull-down's drain
+  capacitance. The 2.60 um pull-down was kept, and the pull-down widths
+  were not compared again at the chosen supply.
 
 Supply
 ------
@@ -182,14 +184,15 @@ Supply
      - temperature
    * - typical
      - tt
-     - 0.70 V
+     - 0.75 V
      - 25 C
    * - slow
      - ss
-     - 0.63 V
+     - 0.68 V
      - 100 C
 
-The slow supply is 0.9 of the typical one, as in the static domain. The clock
+The slow supply is 0.9 of the typical one, as in the static domain, rounded
+to the 10 mV step of the sweep. The clock
 period of the chain bench is 2 us, with 1 us of precharge and 1 us of
 evaluation.
 
@@ -207,7 +210,7 @@ Criteria
 --------
 
 Figures are those of ``reports/domino.rst``, with Y as a share of VDD, at
-eight gates on one driver.
+sixteen gates on one driver.
 
 .. list-table:: The plan's five criteria at the chosen supply
    :header-rows: 1
@@ -222,17 +225,17 @@ eight gates on one driver.
    * - 1. highest voltage across a gate oxide
      - 1.8 V
      - sc8t
-     - 1.162 V
-     - 1.036 V
-     - 1.177 V
-     - 1.045 V
+     - 1.252 V
+     - 1.126 V
+     - 1.274 V
+     - 1.142 V
    * -
      -
      - sc7t
-     - 1.189 V
-     - 1.062 V
-     - 1.180 V
-     - 1.051 V
+     - 1.277 V
+     - 1.156 V
+     - 1.276 V
+     - 1.150 V
    * - 2. chain, fall of the second stage's Y by the end of evaluation
      - 0.9 or more
      - both
@@ -243,65 +246,65 @@ eight gates on one driver.
    * - 2. chain, second stage's Y after precharge and with data low
      - 0.9 or more
      - sc8t
-     - 0.956
-     - 0.962
-     - 0.951
-     - 0.954
+     - 0.960
+     - 0.965
+     - 0.957
+     - 0.960
    * -
      -
      - sc7t
-     - 0.956
+     - 0.959
      - 0.963
-     - 0.949
-     - 0.951
+     - 0.956
+     - 0.954
    * - 3. supply current with the input low, bare over keepers
      - 100 or more
      - sc8t
-     - 4522
-     - 1724
-     - 2388
-     - 1017
+     - 6218
+     - 3004
+     - 4585
+     - 1610
    * -
      -
      - sc7t
-     - 2962
-     - 1271
-     - 2282
-     - 654
+     - 5230
+     - 2232
+     - 3917
+     - 1233
    * - 4. least Y over 100 us of evaluation, input low
      - 0.9 or more
      - sc8t
-     - 0.953
-     - 0.958
-     - 0.951
-     - 0.954
+     - 0.959
+     - 0.964
+     - 0.956
+     - 0.959
    * -
      -
      - sc7t
-     - 0.952
      - 0.958
-     - 0.949
-     - 0.955
+     - 0.960
+     - 0.954
+     - 0.954
    * - 4. the same without KE_n and KP_p
      - under 0.9 at one corner
      - sc8t
-     - 0.405
-     - 0.226
-     - 0.874
-     - 0.504
+     - 0.474
+     - 0.310
+     - 0.896
+     - 0.584
    * -
      -
      - sc7t
-     - 0.350
-     - 0.451
-     - 0.845
-     - 0.893
+     - 0.441
+     - 0.415
+     - 0.889
+     - 0.881
 
 Criterion 5 is the section "At 0.30 V" below. Every criterion holds on both
 schematics.
 
 The chain is two stages of the same cell with inv_1 between them and inv_1
-as the load, over three clock cycles, on one driver with eight gates. Data
+as the load, over three clock cycles, on one driver with sixteen gates. Data
 rises with CLK in the first two cycles and stays low in the third. In
 dnand2_1 both inputs of the second stage come from one inverter, which
 loads it with two C_i and is the slowest case.
@@ -317,28 +320,28 @@ loads it with two C_i and is the slowest case.
      - dnand2_1 ss
    * - sc8t
      - chain delay
-     - 60.6 ns
-     - 52.0 ns
-     - 64.5 ns
-     - 74.5 ns
+     - 61.0 ns
+     - 55.1 ns
+     - 68.3 ns
+     - 79.2 ns
    * - sc7t
      - chain delay
-     - 58.5 ns
-     - 49.9 ns
-     - 61.7 ns
-     - 69.6 ns
+     - 62.0 ns
+     - 54.3 ns
+     - 69.5 ns
+     - 79.5 ns
    * - sc8t
      - CLKN rise
-     - 94.6 ns
-     - 92.4 ns
-     - 123 ns
-     - 124 ns
+     - 83.3 ns
+     - 90.0 ns
+     - 110 ns
+     - 122 ns
    * - sc7t
      - CLKN rise
-     - 119 ns
-     - 165 ns
-     - 154 ns
-     - 217 ns
+     - 105 ns
+     - 159 ns
+     - 138 ns
+     - 211 ns
 
 Leakage
 -------
@@ -353,7 +356,7 @@ all pins over VDD, so a pin near ground adds nothing to it. The table gives
 the source schematics with their keepers at tt. ``reports/domino.rst`` has
 both schematics, both corners and the bare cells.
 
-.. list-table:: Settled current by state and source, sc8t at tt 0.70 V
+.. list-table:: Settled current by state and source, sc8t at tt 0.75 V
    :header-rows: 1
 
    * - cell
@@ -365,53 +368,53 @@ both schematics, both corners and the bare cells.
      - total
    * - dinv_1
      - held
-     - 52.7 fA
-     - 2.12 fA
-     - -32.1 fA
+     - 54.2 fA
+     - 2.23 fA
+     - -33.7 fA
      - 0
-     - 54.8 fA
+     - 56.4 fA
    * - dinv_1
      - evaluated
-     - 22.2 fA
-     - 49.0 fA
-     - -8.65 fA
-     - 22.8 fA
-     - 93.9 fA
+     - 22.5 fA
+     - 51.8 fA
+     - -8.46 fA
+     - 22.9 fA
+     - 97.3 fA
    * - dinv_1
      - precharge
-     - 54.6 fA
-     - -10.7 fA
-     - 161 fA
+     - 53.6 fA
+     - -10.8 fA
+     - 162 fA
      - 0
      - 216 fA
    * - dnand2_1
      - held
-     - 61.7 fA
-     - 2.10 fA
-     - -31.6 fA
+     - 62.4 fA
+     - 2.20 fA
+     - -32.1 fA
      - 0
-     - 63.8 fA
+     - 64.6 fA
    * - dnand2_1
      - evaluated
-     - 24.6 fA
-     - 30.1 fA
-     - 0.54 fA
-     - 46.4 fA
-     - 101 fA
+     - 25.0 fA
+     - 31.6 fA
+     - 1.44 fA
+     - 46.6 fA
+     - 103 fA
    * - dnand2_1
      - precharge
-     - 92.3 fA
-     - -10.7 fA
-     - 575 fA
+     - 86.9 fA
+     - -10.8 fA
+     - 582 fA
      - 0
-     - 667 fA
+     - 669 fA
 
 A VPWR-only reading misses most of the evaluated and precharge states.
 After evaluation KP_p holds FP at CLK, so R_n leaks from CLK to ground with
-VDD across it (49 fA of dinv_1's 94 fA). In precharge CLKN is high, and the
+VDD across it (52 fA of dinv_1's 97 fA). In precharge CLKN is high, and the
 current into CLKN through the keeper stacks and R_n is the largest part. At
-ss the held state rises to 697 fA (dinv_1) and 814 fA (dnand2_1), and the
-evaluated dinv_1 to 1.37 pA.
+ss the held state rises to 731 fA (dinv_1) and 837 fA (dnand2_1), and the
+evaluated dinv_1 to 1.44 pA.
 
 These are schematic figures, and they carry a floor. The CDLs give no
 diffusion areas or perimeters, and for a junction with neither the model
@@ -423,16 +426,16 @@ drawn cells carry their real areas, so the Liberty leakage will not have
 it.
 
 The held current with and without the keepers is also criterion 3. Over the
-first 100 us of evaluation it is 42 to 75 pA with the keepers, most of it
+first 100 us of evaluation it is 42 to 81 pA with the keepers, most of it
 the charge that E_n draws before the keeper turns it off. Settled, the
-keepers cut the current by 7.8e4 to 1.3e6, well above the reference study's
+keepers cut the current by 1.5e5 to 2.9e6, well above the reference study's
 10,000. With a clock period of a few microseconds the charge of each start
 dominates, so the reference's ratio does not describe a running clock here.
 
 Arrival window
 --------------
 
-The arrival bench drives the inputs of all eight gates on the driver with
+The arrival bench drives the inputs of all sixteen gates on the driver with
 a 1 ns edge at 0, 1, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 ns after CLK
 rise, and reads Y 1 us after the edge.
 
@@ -453,7 +456,7 @@ rise, and reads Y 1 us after the edge.
      - 20 ns
      - 50 ns
      - 20 ns
-     - 100 ns
+     - 50 ns
 
 The cell table gives the least window over corners and schematics, 20 ns
 for both cells, and ``make domino`` fails when the table and the study
@@ -470,7 +473,7 @@ At tt 0.30 V neither cell evaluates on either schematic. With data rising
 at CLK rise, Y stays at 1.03 to 1.04 VDD 1 us later, and the chain's second
 stage does not fall at all. The coupled input cannot lift FN enough there,
 because C_i is in depletion and every device is deep in subthreshold. The
-hold passes with and without the keepers (0.962 and 0.963 VDD for dinv_1 on
+hold passes with and without the keepers (0.970 and 0.972 VDD for dinv_1 on
 sc8t), because nothing conducts enough to move Y in 100 us.
 
 Hand checks
