@@ -33,7 +33,7 @@ test schematic-bands {band heights come from both templates, in nm} -body {
 } -result {{source whisk_sc8t 650 1000} {dense whisk_sc7t 530 780}}
 
 # WIDTH RULE
-# Expected widths are worked by hand: W x 530/650 for nMOS and W x 780/1000
+# Expected widths are W x 530/650 for nMOS and W x 780/1000
 # for pMOS, floored to 0.01 um, then raised to W_min.
 
 test schematic-width-nfet {0.65 x 530/650 is exactly 0.53, not 0.52} -body {
