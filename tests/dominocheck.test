@@ -27,11 +27,11 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 # that falls 1 us after its rise, as the oxide bench's does.
 #
 # Each group is a deck of its own, and the decks run together. Steps are at
-# most 0.5 ns, because Y of a gate whose data comes just after the window
-# falls slowly and reads 0.29 VDD after 1 us at 0.2 and 0.5 ns steps, but
-# 0.23 to 0.25 at 1 ns and under 0.02 at 2 ns and above. The held copies
-# take 10 ns steps over their 100 us, which moves the hold bench's least Y
-# by 0.2% against 2 ns steps.
+# most 0.5 ns, because at tt 0.62 V, where the steps were set, Y of a gate
+# whose data came just after the window fell slowly and read 0.29 VDD after
+# 1 us at 0.2 and 0.5 ns steps, but 0.23 to 0.25 at 1 ns and under 0.02 at
+# 2 ns and above. The held copies take 10 ns steps over their 100 us, which
+# moved the hold bench's least Y by 0.2% against 2 ns steps.
 set groups {
     early {3.5u 0.5n} inside {3.5u 0.5n} outside {3.5u 0.5n} fall {3.5u 0.5n}
     chain {3.5u 0.5n} still {102u 10n}

@@ -21,18 +21,18 @@ set schematic sc8t
 # hand leaves out, while a current or a ratio twice or half as large reads
 # at least 1.87 or at most 0.49.
 #
-# Evaluated: the bench reads 1.14 (dinv_1) and 1.19 (dnand2_1) of the hand
+# Evaluated: the bench reads 1.13 (dinv_1) and 1.18 (dnand2_1) of the hand
 # figure. The hand leaves out FN, which R_p holds near VDD from VPWR
 # against the leakage of the keeper stack and of its own diffusions, about
 # 1e-14 A for each FN at tt. That only adds, so the band reaches to 1.5,
-# and a current twice or half as large reads at least 2.27 or at most 0.60.
+# and a current twice or half as large reads at least 2.25 or at most 0.59.
 #
-# Rise: the chain reads 1.02 (dinv_1) and 1.30 (dnand2_1) of the hand
+# Rise: the chain reads 0.99 (dinv_1) and 1.35 (dnand2_1) of the hand
 # figure. Once R_p has raised FNB ahead of CLKN, E_nB conducts and CLKN
 # also charges N1 of dnand2_1, which the hand leaves out. A band of 0.8 to
-# 1.6 takes that, while a rise twice or half as long reads at least 2.05 or
-# at most 0.65, and CLKN's fall through the driver's nMOS (7.8 ns) in
-# place of its rise would read 0.04.
+# 1.6 takes that, while a rise twice or half as long reads at least 1.98 or
+# at most 0.68, and CLKN's fall through the driver's wide nMOS in place of
+# its rise would read far under the band.
 set bands {current {0.8 1.25} ratio {0.8 1.25} evaluated {0.8 1.5} rise {0.8 1.6}}
 
 # HELD AND EVALUATED STATES
@@ -40,9 +40,9 @@ set bands {current {0.8 1.25} ratio {0.8 1.25} evaluated {0.8 1.5} rise {0.8 1.6
 # Chains that carry the settled current of a state, each from the supply to
 # ground and listed as its bias and devices. With the keepers, FN sits at
 # CLKN (0 V) and Y at VDD, so R_p, E_n and KP_p leak with VDD across them.
-# FP floats between KP_p and R_n at 30 to 40 mV, which moves KP_p's current
-# by less than 1%. Bare, FN stays near VDD and E_n holds Y within 60 mV of
-# ground against P_p, which conducts with its gate on FP at 0 V.
+# FP floats between KP_p and R_n a few tens of mV above ground, which moves
+# KP_p's current by less than 1%. Bare, FN stays near VDD and E_n holds Y
+# near ground against P_p, which conducts with its gate on FP at 0 V.
 #
 # Evaluated, Y is low and KP_p holds FP at CLK (VDD), so R_n leaks from CLK
 # to VGND and P_p from VPWR into Y, and on through E_n into CLKN, each with
@@ -449,7 +449,7 @@ foreach cell [dict keys $chains] {
 
 # CASES
 
-# The measured cases hold the current and chain figures at tt 0.62 V on the
+# The measured cases hold the current and chain figures at tt 0.75 V on the
 # source schematic, and each moved case has one of them twice or half as
 # large, left out or garbled.
 foreach cell [dict keys $chains] {
