@@ -115,10 +115,11 @@ not evaluate its second stage and the dinv_1 hold fell under 0.9 VDD, while
 the source schematic passed both. That exploratory run used the earlier
 benches with ideal clocks and is not kept in the repository. We therefore
 draw every short device of the domino cells at 0.52 um (nMOS) or 0.54 um
-(pMOS), which the rule takes to exactly 0.42 um. The dense cells then hold the same kinds
-of device as the source, each at about 0.8 of its width, and their figures
-follow the source closely (table below). Devices wider than a band are
-drawn in fingers of 0.52 um or more for the same reason.
+(pMOS), which the rule takes to exactly 0.42 um. The dense cells then hold
+the same kinds of device as the source, each at about 0.8 of its width
+(the long C_i of dinv_1 stays at 0.42 um), and their figures follow the
+source closely (section Criteria). Devices wider than a band are drawn in
+fingers of 0.52 um or more for the same reason.
 
 Clock driver and fanout
 -----------------------
@@ -204,7 +205,29 @@ therefore rises slowly, while its keeper, an nFET stack, drains FN from CLK
 rise on. The keeper must be weak enough to leave FN high until that input
 arrives, and strong enough to turn E_n off before E_n pulls Y below 0.9 VDD.
 
-SWEEP_PARAGRAPH
+In the sweep (``make domino-sweep``), with sixteen gates on one driver,
+both cells meet every criterion on both schematics from 0.71 to 0.85 V at
+tt and from 0.67 to 0.85 V at ss. The lower edge is the dense dnand2_1
+chain, whose second stage is not precharged in time below it (at 0.70 V
+at tt and 0.66 V at ss), as the minimum pull-up of the driver recharges
+CLKN more slowly. At 0.90 V and above, the current of dinv_1 with its
+keepers over the first 100 us of evaluation is no longer above zero, so
+criterion 3 has no figure there, and at 1.00 V the chain's precharged Y
+falls under 0.9 VDD.
+
+- The chosen 0.75 V at tt lies 40 mV above the lower edge and 100 mV under
+  the upper one.
+- At ss, 0.68 V lies 10 mV above the lower edge. That is the price of stating
+  the largest fanout that the chosen supply allows: at the full fanout the
+  supply sits near the edge where precharge with that many gates fails, and
+  a block that needs more margin puts fewer gates on each driver.
+- The oxide stays under 1.6 V over the whole sweep (1.575 V at most, dense
+  dnand2_1 at ss and 1.00 V).
+
+The study began at tt 0.62 V and ss 0.56 V with ideal clocks. With CLKN from
+dclkdrv_1 the dense dnand2_1 chain at tt needed more supply, and the
+keeperless dense dnand2_1 held Y above 0.9 VDD there, so the hold bench did
+not see its keepers. Both are met at the chosen supply.
 
 Criteria
 --------
@@ -479,7 +502,68 @@ sc8t), because nothing conducts enough to move Y in 100 us.
 Hand checks
 -----------
 
-HAND_PARAGRAPH
+Four figures of the study are held to a second calculation at tt on the
+source schematic, in ``tests/dominohand.test`` and
+``tests/dominocheck.test`` (run in CI after the study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - study
+     - second calculation
+     - ratio
+     - band
+   * - dinv_1 held, with keepers (R_p, E_n and KP_p off)
+     - 56.4 fA
+     - 57.2 fA
+     - 0.986
+     - 0.8 to 1.25
+   * - dinv_1 held, bare (P_p on)
+     - 161 nA
+     - 171 nA
+     - 0.945
+     - 0.8 to 1.25
+   * - dinv_1 evaluated (R_n, P_p and C_i)
+     - 97.3 fA
+     - 86.1 fA
+     - 1.129
+     - 0.8 to 1.5
+   * - dnand2_1 evaluated
+     - 103 fA
+     - 87.2 fA
+     - 1.183
+     - 0.8 to 1.5
+   * - dinv_1 CLKN rise, sixteen gates
+     - 83.3 ns
+     - 83.9 ns
+     - 0.993
+     - 0.8 to 1.6
+   * - dnand2_1 CLKN rise, sixteen gates
+     - 110 ns
+     - 81.8 ns
+     - 1.346
+     - 0.8 to 1.6
+
+The currents come from operating points of single devices at the sizes of
+the CDLs. The evaluated figure leaves out the charge that R_p keeps on FN
+against the keeper stack, about 10 fA, so the bench reads above it. The
+rise time is C x 0.6 VDD / I, with the driver pull-up's current (130 nA)
+and the capacitance of every device terminal on CLKN (1.44 fF a dinv_1
+gate, 1.40 fF a dnand2_1 gate and 1.28 fF of the driver), each averaged at
+20%, 50% and 80% of VDD. It leaves out the charge of N1 in dnand2_1, which
+CLKN also charges once R_p has raised FNB, hence 1.35.
+
+The second simulation places all sixteen gates on one dclkdrv_1 instead of
+one gate and an F source. For dinv_1 it gives the hold (0.9595 against
+0.9595), the lowest FP (-0.1620 V against -0.1615 V), the chain delay (62.2
+ns against 61.0 ns), the CLKN rise (83.28 ns against 83.27 ns) and the
+window (evaluated with data at 20 ns, not at 50 ns). Its oxide figure is
+1.2533 V against the study's 1.2520 V, 0.9990 of it, just under the check's
+floor of 0.999. The check takes the study as never lower, and the two
+differ in time step (0.5 ns against the oxide bench's 1 ns) and in placing
+the gates. The case stays in as a listed miss in ``signoff/pending``
+(``tests:dominocheck-oxide``).
 
 Benches
 -------
