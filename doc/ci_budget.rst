@@ -109,6 +109,20 @@ domino-sweep``, 434 runs, about 64 core-minutes) is left out of CI, and
 ``make domino`` fails when the committed sweep report was made from other
 schematics or benches.
 
+With dclkdrv_1 on CLKN and the dense schematics, ``make domino`` runs 40
+decks of 10 to 20 s: every bench on both schematics at the two chosen
+supplies, the hold, arrival and chain benches at 0.30 V, and the chain one
+fanout step past the stated one. The studiestest stage adds a second
+simulation of dinv_1 with all sixteen gates of a driver placed. In
+``.ci/run`` on a clean clone of 94405fb on 8 cores, which ended in SIGNOFF
+PASS in 659 s, the studies stage spent 17.66 core-minutes and the
+studiestest stage 3.58, 21.2 against the share of 15. The stage is over its
+share and stands in ``signoff/pending`` (``plan:budget:studies``) until it
+is brought back. The same run spent 7.78 core-minutes in the char stage
+against 6.40 in the table above, with no change to characterisation, so
+part of the excess may be the host's speed. The supply sweep (``make
+domino-sweep``, 908 runs, about 220 core-minutes) stays out of CI.
+
 Core-minutes on this host
 -------------------------
 
