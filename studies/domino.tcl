@@ -370,12 +370,7 @@ proc ::whisk::domino::run {run} {
                     error "$run: $name printed twice"
                 }
                 if {[llength $found]} {
-                    set line [lindex $found 0]
-                    if {![regexp {^\s*[^\s=]+\s*=\s*(\S+)(\s.*)?$} $line -> text]
-                            || [catch {::whisk::devices::number $text} value]} {
-                        error "$run: garbled result line \"[string trim $line]\""
-                    }
-                    dict set values $name $value
+                    set values [dict merge $values [parse [lindex $found 0] [list $name]]]
                 } elseif {$name eq "${cell}_delay" && [dict get $values ${cell}_fall] > 0.5
                         && [dict get $values ${cell}_high] > 0.5} {
                     error "$run: the second $cell stage precharged and fell and printed no $name"
