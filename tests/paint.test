@@ -143,6 +143,44 @@ namespace eval ::tests::paint {
         ::whisk::paint::gate 0.56 0.15 $ndiff $pdiff
     } -match lengths -result {0.56 0.105 0.71 2.615}
 
+    test paint-3.5 {an nMOS-only gate one step short of poly.8 past the run fails} -setup fresh -body {
+        ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion n 0.28 0.96 0.65] 1.01
+    } -returnCodes error -match glob -result {gate at 0.53: poly to 1.01 ends less than 0.13 um past diffusion * (poly.8)}
+
+    test paint-3.6 {an nMOS-only gate reaching poly.8 past the run passes} -setup fresh -body {
+        ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion n 0.28 0.96 0.65] 1.015
+    } -match lengths -result {0.53 0.105 0.68 1.015}
+
+    test paint-3.7 {a pMOS-only gate one step short of poly.8 below the run fails} -setup fresh -body {
+        ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion p 0.28 0.96 1.00] 1.36
+    } -returnCodes error -match glob -result {gate at 0.53: poly to 1.36 ends less than 0.13 um past diffusion * (poly.8)}
+
+    test paint-3.8 {a pMOS-only gate reaching poly.8 below the run passes} -setup fresh -body {
+        ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion p 0.28 0.96 1.00] 1.355
+    } -match lengths -result {0.53 1.355 0.68 2.615}
+
+    test paint-3.9 {a one-band gate keeps poly.7 from the run's end} -setup fresh -body {
+        ::whisk::paint::band_gate 0.525 0.15 [::whisk::paint::diffusion n 0.28 0.96 0.65] 1.325
+    } -returnCodes error -match glob -result {gate at 0.525: * (poly.7)}
+
+    test paint-3.10 {a one-band gate paints the gate layer of its band only} -setup fresh -body {
+        ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion p 0.28 0.96 1.00] 1.355
+        lmap shape [lrange $::whisk::paint::shapes end-1 end] {lindex $shape 0}
+    } -result {poly scpmoshvt}
+
+    # LABELS THAT ARE NOT PORTS
+
+    test paint-3.11 {a device name is a gate attribute label at the middle of its gate} -setup fresh -body {
+        ::whisk::paint::device MR_n 0.53 0.15 [::whisk::paint::diffusion n 0.28 0.96 0.52]
+        ::whisk::paint::device MR_p 0.53 0.15 [::whisk::paint::diffusion p 0.28 0.96 0.54]
+        list $::whisk::paint::texts $::whisk::paint::labels
+    } -result {{{scnmos 0.605 0.495 0.605 0.495 MR_n^} {scpmoshvt 0.605 2.215 0.605 2.215 MR_p^}} {}}
+
+    test paint-3.12 {an inner net label is no port} -setup fresh -body {
+        ::whisk::paint::net FN locali {0.3 1.0 0.47 1.2}
+        list $::whisk::paint::texts $::whisk::paint::labels
+    } -result {{{locali 0.300 1.000 0.470 1.200 FN}} {}}
+
     # DIFFUSION CONTACTS
 
     test paint-4.1 {a contact one step short of licon.5a from the run's left end fails} -setup fresh -body {

@@ -4,6 +4,7 @@ namespace eval ::whisk::paint {
     variable width 0
     variable shapes {}
     variable labels {}
+    variable texts {}
     variable ports {}
     variable backend ::whisk::paint::magic
     variable scale 200                     ;# Magic internal units per um (5 nm)
@@ -85,6 +86,11 @@ proc ::whisk::paint::magic {action args} {
             magic::port $name class $class
             magic::port $name use $use
         }
+        text {
+            lassign $args layer x1 y1 x2 y2 name
+            magic::box values $x1 $y1 $x2 $y2
+            magic::label $name FreeSans 0.1um 0 0 0 c $layer
+        }
         property {
             lassign $args key value
             # Mask hints take their rectangles as separate arguments
@@ -104,6 +110,7 @@ proc ::whisk::paint::magic {action args} {
 # in um, for tests and for tools that read the drawing
 proc ::whisk::paint::record {action args} {
     variable labels
+    variable texts
     variable scale
     switch -- $action {
         begin {}
@@ -112,6 +119,11 @@ proc ::whisk::paint::record {action args} {
             lassign $args layer x1 y1 x2 y2 name number class use
             set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {double($value) / $scale}]}]
             lappend labels [list $layer {*}$box $name $number $class $use]
+        }
+        text {
+            lassign $args layer x1 y1 x2 y2 name
+            set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {double($value) / $scale}]}]
+            lappend texts [list $layer {*}$box $name]
         }
         property {}
         default {
@@ -141,6 +153,7 @@ proc ::whisk::paint::begin {name sites} {
     variable width
     variable shapes
     variable labels
+    variable texts
     if {![string is integer -strict $sites] || $sites < 1} {
         error "cell $name: $sites is not a number of sites"
     }
@@ -148,6 +161,7 @@ proc ::whisk::paint::begin {name sites} {
     set width [format %.3f [expr {$sites * [get site_width]}]]
     set shapes {}
     set labels {}
+    set texts {}
     $backend begin $cell
     return $cell
 }
@@ -270,22 +284,78 @@ proc ::whisk::paint::diffusion {kind x1 x2 w} {
     return [rect $layer $x1 $y1 $x2 $y2]
 }
 
+# A gate column needs poly.7 of its run on either side
+proc ::whisk::paint::gate_room {x x2 diff} {
+    lassign $diff dx1 dy1 dx2 dy2
+    if {$x - $dx1 < [rule poly.7] - 1e-9 || $dx2 - $x2 < [rule poly.7] - 1e-9} {
+        error "gate at $x: diffusion {$diff} extends less than [rule poly.7] um past it (poly.7)"
+    }
+}
+
+proc ::whisk::paint::run_kind {diff} {
+    return [expr {[lindex $diff 1] < [lindex [get nwell] 0] ? "n" : "p"}]
+}
+
 # A poly column over both runs, with the gate layers where it crosses them
 proc ::whisk::paint::gate {x length ndiff pdiff} {
     set x2 [format %.3f [expr {$x + $length}]]
     set overhang [rule poly.8]
     set bottom [format %.3f [expr {[lindex $ndiff 1] - $overhang}]]
     set top [format %.3f [expr {[lindex $pdiff 3] + $overhang}]]
-    foreach {diff layer} [list $ndiff [get nmos_layer] $pdiff [get pmos_layer]] {
-        lassign $diff dx1 dy1 dx2 dy2
-        if {$x - $dx1 < [rule poly.7] - 1e-9 || $dx2 - $x2 < [rule poly.7] - 1e-9} {
-            error "gate at $x: diffusion {$diff} extends less than [rule poly.7] um past it (poly.7)"
-        }
+    foreach diff [list $ndiff $pdiff] {
+        gate_room $x $x2 $diff
     }
     rect poly $x $bottom $x2 $top
     rect [get nmos_layer] $x [lindex $ndiff 1] $x2 [lindex $ndiff 3]
     rect [get pmos_layer] $x [lindex $pdiff 1] $x2 [lindex $pdiff 3]
     return [list $x $bottom $x2 $top]
+}
+
+# A poly column over one run only, from its end cap on the rail side into
+# the gap as far as reach, where a gate contact or a poly bar meets it
+proc ::whisk::paint::band_gate {x length diff reach} {
+    set x2 [format %.3f [expr {$x + $length}]]
+    set overhang [rule poly.8]
+    gate_room $x $x2 $diff
+    lassign $diff dx1 dy1 dx2 dy2
+    if {[run_kind $diff] eq "n"} {
+        set bottom [format %.3f [expr {$dy1 - $overhang}]]
+        set top $reach
+        set layer [get nmos_layer]
+        set short [expr {$reach < $dy2 + $overhang - 1e-9}]
+    } else {
+        set bottom $reach
+        set top [format %.3f [expr {$dy2 + $overhang}]]
+        set layer [get pmos_layer]
+        set short [expr {$reach > $dy1 - $overhang + 1e-9}]
+    }
+    if {$short} {
+        error "gate at $x: poly to $reach ends less than $overhang um past diffusion {$diff} (poly.8)"
+    }
+    rect poly $x $bottom $x2 $top
+    rect $layer $x $dy1 $x2 $dy2
+    return [list $x $bottom $x2 $top]
+}
+
+# LABELS THAT ARE NOT PORTS
+
+# The schematic's name of the device whose gate is at x in a run, as a
+# gate attribute label (name^), so extraction names the device alike. The
+# label is a point in the gate, because Magic makes no port of a label box
+# that holds another label.
+proc ::whisk::paint::device {name x length diff} {
+    variable backend
+    set layer [get [run_kind $diff]mos_layer]
+    set x [to_internal [snap_down [expr {$x + $length / 2.0}]]]
+    set y [to_internal [snap_down [expr {([lindex $diff 1] + [lindex $diff 3]) / 2.0}]]]
+    $backend text $layer $x $y $x $y $name^
+}
+
+# An inner net named as in the schematic, on a rectangle of its layer
+proc ::whisk::paint::net {name layer box} {
+    variable backend
+    lassign $box x1 y1 x2 y2
+    $backend text $layer [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2] $name
 }
 
 # Edges of the rail li1 that faces a band: the top of VGND's for the nMOS
@@ -329,7 +399,7 @@ proc ::whisk::paint::contacts {x diff args} {
         error "contact at $x: enclosure direction $enclose is not x or y"
     }
     lassign $diff dx1 dy1 dx2 dy2
-    set kind [expr {$dy1 < [lindex [get nwell] 0] ? "n" : "p"}]
+    set kind [run_kind $diff]
     set layer ${kind}diffc
     set what "$layer column at $x"
     set size [rule licon.1]
