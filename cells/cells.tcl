@@ -64,7 +64,7 @@ set cells {
         release     1
         peer        sky130_fd_sc_hd__nand2_1
         keepers     {KE_n KP_p}
-        arrival     20
+        arrival     50
     }
     buf_2 {
         function    {X = A}

@@ -3,9 +3,9 @@
 .SUBCKT whisk_sc8t__dnand2_1 A B CLK CLKN VGND VNB VPB VPWR Y
 *.PININFO A:I B:I CLK:I CLKN:I VGND:I VNB:I VPB:I VPWR:I Y:O
 MR_pA FNA CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.15
-MC_iA A FNA A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.00
+MC_iA A FNA A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=2.00
 MR_pB FNB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.54 l=0.15
-MC_iB B FNB B VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.00
+MC_iB B FNB B VNB sky130_fd_pr__nfet_01v8 w=0.65 l=2.00
 MR_n FP CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 ME_nA Y FNA N1 VNB sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2
 ME_nB N1 FNB CLKN VNB sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2
