@@ -12,11 +12,17 @@ PYTHON ?= python3
 NPROC := $(shell nproc)
 
 # CELLS
+# The domino cells and their clock driver form a supply domain of their own,
+# with a signoff configuration of its own, so they stay out of the static
+# characterisation and block
 SC8T_CELLS := inv_1 nand2_1 aoi21_1
+SC8T_DOMINO := dinv_1 dnand2_1 dclkdrv_1
 SC8T := build/whisk_sc8t
-SC8T_VIEWS := $(foreach cell,$(SC8T_CELLS),\
+sc8t_views = $(foreach cell,$(1),\
 	$(SC8T)/mag/whisk_sc8t__$(cell).mag \
 	$(SC8T)/cdl/whisk_sc8t__$(cell).cdl)
+SC8T_VIEWS := $(call sc8t_views,$(SC8T_CELLS))
+SC8T_DOMINO_VIEWS := $(call sc8t_views,$(SC8T_DOMINO))
 
 PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/build.tcl \
 	cells/cells.tcl templates/sc8t.tcl
@@ -24,7 +30,7 @@ PAINT_SOURCES := whisk/paint.tcl whisk/template.tcl whisk/kitrules.tcl whisk/bui
 .PHONY: all sc8t char datasheet pictures views test unit signoff pending clean probe-licon11
 all: sc8t sc7t-cdl char datasheet pictures block compare-drive compare domino
 
-sc8t: $(SC8T_VIEWS)
+sc8t: $(SC8T_VIEWS) $(SC8T_DOMINO_VIEWS)
 
 # Magic writes the .mag, GDS and LEF of a cell in one run
 .SECONDEXPANSION:
@@ -215,6 +221,7 @@ endif
 
 signoff: sc8t char datasheet block
 	signoff run signoff/whisk_sc8t.toml
+	signoff run signoff/whisk_sc8t_domino.toml
 
 pending:
 	@echo "signoff/pending, $$(grep -cv '^\s*\(#\|$$\)' signoff/pending) open rows:"
@@ -233,6 +240,7 @@ test:
 	$(STAGE) block $(MAKE) -s block
 	$(STAGE) blocktest tclsh tests/all.tcl -file block.test
 	$(STAGE) signoff signoff run signoff/whisk_sc8t.toml
+	$(STAGE) signoff-domino signoff run signoff/whisk_sc8t_domino.toml
 	$(STAGE) studies $(MAKE) -s -j$(NPROC) compare-drive compare domino
 	$(STAGE) studiestest tclsh tests/all.tcl -file 'drivehand.test comparehand.test dominohand.test dominocheck.test'
 	$(STAGE) checkout tests/checkout.sh check $(CHECKOUT_STATE) $(MAKE) -s
