@@ -346,6 +346,30 @@ test devices-domino-dense {the check covers the dense domino schematics} -body {
         [expr {"libs/whisk_sc7t/cdl/whisk_sc7t__dnand2_1.cdl" in $dense}] [join $failures \n]
 } -result {1 1 {}}
 
+# The domino cells run in a supply domain of their own, so their drawn
+# views, source and dense, are loaded once more at its corners
+test devices-domino-corners {the domino views load at the corners of the domino domain} -body {
+    set paths {}
+    dict for {cell entry} [::whisk::table::table] {
+        if {[dict get $entry class] ne "domino"} {
+            continue
+        }
+        foreach library {whisk_sc8t whisk_sc7t} {
+            set path [file join $root libs $library cdl ${library}__$cell.cdl]
+            if {[file exists $path]} {
+                lappend paths $path
+            }
+        }
+    }
+    set result [::whisk::devices::check $paths {tt ss} -folder [file join $scratch domino] \
+        -limits [file join $root signoff domino.limits.toml]]
+    set drawn [lmap cell {dinv_1 dnand2_1 dclkdrv_1} {
+        expr {[file join $root libs whisk_sc8t cdl whisk_sc8t__$cell.cdl] in $paths}
+    }]
+    list {*}$drawn [expr {[dict size [dict get $result devices]] > 0}] \
+        [join [::whisk::devices::failures $result] \n]
+} -result {1 1 1 1 {}}
+
 test devices-narrow {nfet_01v8 at W 0.36 has no bin} -body {
     list [status tt nfet_01v8 0.36 0.15] [status ss nfet_01v8 0.36 0.15] \
         [reason tt nfet_01v8 0.36 0.15]
