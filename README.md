@@ -11,8 +11,13 @@ The libraries are characterised by our own ngspice runs and judged by the
 `signoff` command. Today whisk_sc8t holds its three static central cells,
 inv_1, nand2_1 and aoi21_1, with their layout, schematic, LEF, Liberty,
 Verilog and datasheet views, and a synthesised block routed from them.
-`signoff run signoff/whisk_sc8t.toml` passes on them. What the plan holds
-beyond that is listed in `signoff/pending`. Every cell draws the device
+`signoff run signoff/whisk_sc8t.toml` passes on them. The domino cells
+dinv_1 and dnand2_1 and their clock driver dclkdrv_1 are drawn, with their
+layout, schematic and LEF views, and `signoff run
+signoff/whisk_sc8t_domino.toml` judges them with inv_1 at the corners of
+the domino supply domain (tt 0.75 V 25 C, ss 0.68 V 100 C). Their Liberty,
+Verilog and datasheets are not written yet. What the plan holds beyond
+that is listed in `signoff/pending`. Every cell draws the device
 widths of its hd peer. `reports/drive_hd.rst` and `reports/compare_hd.rst`
 compare their delay, slew, energy and leakage with those peers, each
 extracted and simulated on our own bench.
@@ -53,7 +58,7 @@ never edited here.
 |---|---|
 | `templates/` | row templates, `sc8t.tcl` (source) and `sc7t.tcl` (dense) |
 | `whisk/` | paint helpers, template reader, Magic build driver, cell-table and ngspice helpers, the width rule and dense schematic writer (`schematic.tcl`) |
-| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL (the domino cells dinv_1 and dnand2_1 and their clock driver dclkdrv_1 have a CDL only) |
+| `cells/` | the cell table `cells.tcl`, and per cell its paint script and CDL |
 | `char/` | the characteriser, the Liberty, Verilog and datasheet writers, and the layout picture script |
 | `libs/` | committed views, one folder a library (`mag`, `cdl`, `lef`, `lib`, `verilog/static`, `doc/static`) |
 | `platform/` | our OpenROAD-flow-scripts platform files |
@@ -123,10 +128,19 @@ beside its hd peer at tt and ss. The peer is extracted by `signoff extract` and 
 `build/sky130_fd_sc_hd/char/CORNER/CELL/`, and the kit's own Liberty stands
 beside it as a second column.
 
+The domino cells dinv_1, dnand2_1 and dclkdrv_1 are painted like the
+static cells and built by `make sc8t`. `signoff/whisk_sc8t_domino.toml`
+judges them with inv_1, the inter-stage inverter, at the corners of
+`signoff/domino.limits.toml`. Its `hold` and `chain` benches are
+`benches/domino_hold.sp` and `benches/domino_chain.sp` of the study, which
+signoff runs on the netlists it extracts, with CLKN from the extracted
+dclkdrv_1 at sixteen gates. Two planted faults in `tests/faults/` check
+that lvs sees the size of C_i and that the hold row sees dinv_1's keeper.
+
 `make domino` runs the domino operating-point study on the source and
 dense schematics of dinv_1 and dnand2_1, with CLKN from dclkdrv_1
 (`doc/domino.rst`). Each bench of `benches/domino_*.sp` runs at the chosen
-supply of each corner (tt 0.70 V 25 C, ss 0.63 V 100 C), with the cells'
+supply of each corner (tt 0.75 V 25 C, ss 0.68 V 100 C), with the cells'
 CDLs and once more with the keeper devices removed, and the hold, arrival
 and chain benches also at 0.30 V. The chain runs once more at the fanout
 step past the cell table's. Each run is one target in
@@ -137,7 +151,7 @@ has no `domino:` row in `signoff/pending`, on such a row whose criterion is
 met, on a chain past the stated fanout that still meets its criterion, and
 on an arrival window in the cell table that differs from the one measured.
 `make domino-sweep` runs the same benches from 0.30 V to 1.00 V at both
-corners, in steps of 10 mV from 0.50 to 0.70 V and of 50 mV elsewhere, and
+corners, in steps of 10 mV from 0.50 to 0.80 V and of 50 mV elsewhere, and
 the chain at 2 to 32 gates on one driver, and writes
 `build/reports/domino_sweep.rst`.
 CI leaves the sweep out, so `reports/domino_sweep.rst` is copied from a run
