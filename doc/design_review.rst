@@ -37,11 +37,16 @@ Findings of the first review
      - The domino supply and sizes come from a schematic operating-point
        study with a chain bench at both corners.
      - ``benches/domino_chain.sp`` on the schematics of dinv_1 and dnand2_1,
-       run by ``make domino`` at tt 0.70 V and ss 0.63 V in CI. The report
+       run by ``make domino`` at tt 0.75 V and ss 0.68 V in CI. The report
        fails the studies stage when the second stage does not evaluate,
        precharge or hold within the 2 us period (``doc/domino.rst``), on the
-       source and dense schematics, with CLKN from dclkdrv_1 at eight gates.
-       The chain row waits for the drawn cells.
+       source and dense schematics, with CLKN from dclkdrv_1 at sixteen
+       gates. The same bench is the chain row of
+       ``signoff/whisk_sc8t_domino.toml``, which signoff runs on the
+       extracted cells at both corners. The first drawings failed it at ss,
+       and C_i went to 0.65 / 2.00 um (``doc/domino.rst``, section Layout).
+       At 9dbf03d every chain row passes, with the second stage falling by
+       the end of evaluation in 59 to 244 ns (section Extracted cells).
    * - D3
      - The hold row at ss alone may pass with the keeper's contact removed.
      - blocks release 3
@@ -51,8 +56,12 @@ Findings of the first review
        without KE_n and KP_p, run by ``make domino`` at both corners. Without
        them the hold falls under 0.9 VDD at one corner or both for each cell
        on both schematics, and the report fails the studies stage when it
-       holds at both. The hold row and the keeper-contact fault wait for the
-       drawn cells.
+       holds at both. The same bench is the hold row of
+       ``signoff/whisk_sc8t_domino.toml`` at both corners on the extracted
+       cells (0.917 to 0.954 VDD at 9dbf03d), and the planted fault
+       ``tests/faults/keeper_contact_sc8t.patch``, which leaves out the
+       contact joining dinv_1's keeper stack to FN, fails it at both corners
+       (about 0 VDD). The retargeter's own keeper fault waits for WHISK.
    * - D4
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
@@ -149,9 +158,11 @@ and listed the case in ``signoff/pending`` under ``review:``.
        and that limit. dclkdrv_1 moves to release 1 in ``cells/cells.tcl``.
      - covered at schematic level. Every bench of ``make domino`` drives
        CLKN from dclkdrv_1 (``cells/dclkdrv_1/dclkdrv_1.cdl``) at the
-       fanout of the cell table, 8, and the study runs the chain one
+       fanout of the cell table, 16, and the study runs the chain one
        fanout step past it, which must fail (``benches/domino_*.sp``,
-       ``tests/domino.test``). ``tests/dominocheck.test`` places every gate
+       ``tests/domino.test``). The hold and chain rows of
+       ``signoff/whisk_sc8t_domino.toml`` drive CLKN from the extracted
+       dclkdrv_1 at sixteen gates. ``tests/dominocheck.test`` places every gate
        on the driver, and ``tests/dominohand.test`` holds CLKN's rise time to
        a hand calculation. Not built yet: CLKN arcs and max_fanout in
        Liberty, which wait for the domino characteriser.

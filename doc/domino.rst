@@ -1,17 +1,20 @@
-Domino cells: operating point
-=============================
+Domino cells
+============
 
 The domino cells dinv_1 and dnand2_1 follow the keeper gate of the reference
 study "Robustness of the Ultra Low-Voltage Domino Gates CMOS" (section II),
 and their CLKN comes from the clock driver dclkdrv_1. This note fixes their
-topology, sizes, supply and driver fanout at schematic level, before any
-layout, by simulation on the kit's models. Every criterion is judged on the
-source schematics (``cells/CELL/CELL.cdl``, sc8t) and on their width-rule
-dense schematics (``libs/whisk_sc7t/cdl/``, written by
+topology, sizes, supply and driver fanout by simulation on the kit's models,
+first at schematic level and then on the drawn cells. Every criterion of the
+study is judged on the source schematics (``cells/CELL/CELL.cdl``, sc8t) and
+on their width-rule dense schematics (``libs/whisk_sc7t/cdl/``, written by
 ``whisk/schematic.tcl``, sc7t). The benches are ``benches/domino_*.sp``.
-Every figure below comes from ``make domino`` (``reports/domino.rst``)
-unless it names ``make domino-sweep`` (``reports/domino_sweep.rst``), each
-at the commit named in the first line of its report.
+Every figure up to the section Layout comes from ``make domino``
+(``reports/domino.rst``) unless it names ``make domino-sweep``
+(``reports/domino_sweep.rst``), each at the commit named in the first line
+of its report. The sweep ran at 8d79d63 with the C_i sizes of 0ccc14b not
+yet committed, and the digest in its second line is that of the committed
+schematics and benches.
 
 Circuit
 -------
@@ -46,8 +49,8 @@ P_p off as Y falls.
    * - C_i
      - nfet_01v8, source and drain joined
      - gate FN, source and drain A
-     - 0.42 / 1.00
-     - 0.42 / 1.00
+     - 0.65 / 2.00
+     - 0.53 / 2.00
    * - E_n
      - nfet_01v8
      - Y to CLKN, gate FN
@@ -71,7 +74,7 @@ P_p off as Y falls.
 
 dnand2_1 stacks E_nA (gate FNA, next to Y) and E_nB (gate FNB, next to
 CLKN), each 1.04 / 0.15 in two fingers (0.84 in sc7t). Each input has its own
-R_p (0.54 / 0.15), C_i (0.65 / 1.00, 0.53 / 1.00 in sc7t) and stack of six
+R_p (0.54 / 0.15), C_i (0.65 / 2.00, 0.53 / 2.00 in sc7t) and stack of six
 KE_n devices (0.52 / 0.15). P_p, KP_p (both 0.54 / 0.15) and R_n (0.52 /
 0.15) are shared. The sc7t column of each short device is 0.42. Every
 pull-up is pfet_01v8_hvt, so the library rule holds without a deviation.
@@ -97,7 +100,9 @@ pull-up is pfet_01v8_hvt, so the library rule holds without a deviation.
 
 The gate of C_i sits on FN and its source and drain on A. With FN near VDD
 and A low the channel is inverted, which is where an input edge must couple
-most.
+most. Every C_i is 0.65 / 2.00 um, the size that the drawn cells need
+(section Layout). The schematic study first chose 0.42 / 1.00 for dinv_1
+and 0.65 / 1.00 for dnand2_1.
 
 Width rule
 ----------
@@ -116,9 +121,8 @@ the source schematic passed both. That exploratory run used the earlier
 benches with ideal clocks and is not kept in the repository. We therefore
 draw every short device of the domino cells at 0.52 um (nMOS) or 0.54 um
 (pMOS), which the rule takes to exactly 0.42 um. The dense cells then hold
-the same kinds of device as the source, each at about 0.8 of its width
-(the long C_i of dinv_1 stays at 0.42 um), and their figures follow the
-source closely (section Criteria). Devices wider than a band are drawn in
+the same kinds of device as the source, each at about 0.8 of its width,
+and their figures follow the source closely (section Criteria). Devices wider than a band are drawn in
 fingers of 0.52 um or more for the same reason.
 
 Clock driver and fanout
@@ -143,14 +147,14 @@ ways.
   gate drive, and the next stage's input arrives later against its keeper.
 - At CLK fall the pull-up recharges CLKN, and R_n only pulls FP down once
   CLKN has risen. With sixteen gates CLKN rises from 20% to 80% of VDD in
-  83 to 211 ns, against 1 us of precharge.
+  84 to 214 ns, against 1 us of precharge.
 
 The study runs the chain at 2, 4, 6, 8, 10, 12, 16, 20, 24 and 32 gates on
 one driver (``make domino-sweep``, fanout table), and ``make domino`` runs
 it at the stated fanout and at the next step, which must fail somewhere.
 Sixteen gates meet criterion 2 at both corners on both schematics. With
 twenty, the dense dnand2_1 chain at ss does not precharge its second stage
-(0.814 VDD). The cell table gives dclkdrv_1 a fanout of 16, which the
+(0.000 VDD). The cell table gives dclkdrv_1 a fanout of 16, which the
 characteriser will write as the max_fanout of its output.
 
 The sizes come from exploratory runs of the chain and hold benches, which
@@ -206,23 +210,23 @@ rise on. The keeper must be weak enough to leave FN high until that input
 arrives, and strong enough to turn E_n off before E_n pulls Y below 0.9 VDD.
 
 In the sweep (``make domino-sweep``), with sixteen gates on one driver,
-both cells meet every criterion on both schematics from 0.71 to 0.85 V at
-tt and from 0.67 to 0.85 V at ss. The lower edge is the dense dnand2_1
+both cells meet every criterion on both schematics from 0.71 to 0.95 V at
+tt and from 0.67 to 0.90 V at ss. The lower edge is the dense dnand2_1
 chain, whose second stage is not precharged in time below it (at 0.70 V
 at tt and 0.66 V at ss), as the minimum pull-up of the driver recharges
-CLKN more slowly. At 0.90 V and above, the current of dinv_1 with its
-keepers over the first 100 us of evaluation is no longer above zero, so
-criterion 3 has no figure there, and at 1.00 V the chain's precharged Y
-falls under 0.9 VDD.
+CLKN more slowly. At the upper edge the precharged Y sinks under 0.9 VDD
+as the keepers and E_n conduct more: the chain's Y after precharge and
+the hold of both cells at tt 1.00 V, and the dnand2_1 chain (0.896 VDD)
+at ss 0.95 V.
 
-- The chosen 0.75 V at tt lies 40 mV above the lower edge and 100 mV under
+- The chosen 0.75 V at tt lies 40 mV above the lower edge and 200 mV under
   the upper one.
 - At ss, 0.68 V lies 10 mV above the lower edge. That is the price of stating
   the largest fanout that the chosen supply allows: at the full fanout the
   supply sits near the edge where precharge with that many gates fails, and
   a block that needs more margin puts fewer gates on each driver.
-- The oxide stays under 1.6 V over the whole sweep (1.575 V at most, dense
-  dnand2_1 at ss and 1.00 V).
+- The oxide stays under 1.7 V over the whole sweep (1.693 V at most, dense
+  dinv_1 at ss and 1.00 V).
 
 The study began at tt 0.62 V and ss 0.56 V with ideal clocks. With CLKN from
 dclkdrv_1 the dense dnand2_1 chain at tt needed more supply, and the
@@ -248,17 +252,17 @@ sixteen gates on one driver.
    * - 1. highest voltage across a gate oxide
      - 1.8 V
      - sc8t
-     - 1.252 V
-     - 1.126 V
-     - 1.274 V
-     - 1.142 V
+     - 1.350 V
+     - 1.237 V
+     - 1.341 V
+     - 1.224 V
    * -
      -
      - sc7t
-     - 1.277 V
-     - 1.156 V
-     - 1.276 V
-     - 1.150 V
+     - 1.349 V
+     - 1.241 V
+     - 1.340 V
+     - 1.227 V
    * - 2. chain, fall of the second stage's Y by the end of evaluation
      - 0.9 or more
      - both
@@ -269,59 +273,59 @@ sixteen gates on one driver.
    * - 2. chain, second stage's Y after precharge and with data low
      - 0.9 or more
      - sc8t
-     - 0.960
-     - 0.965
-     - 0.957
-     - 0.960
-   * -
-     -
-     - sc7t
-     - 0.959
-     - 0.963
-     - 0.956
-     - 0.954
-   * - 3. supply current with the input low, bare over keepers
-     - 100 or more
-     - sc8t
-     - 6218
-     - 3004
-     - 4585
-     - 1610
-   * -
-     -
-     - sc7t
-     - 5230
-     - 2232
-     - 3917
-     - 1233
-   * - 4. least Y over 100 us of evaluation, input low
-     - 0.9 or more
-     - sc8t
-     - 0.959
+     - 0.958
      - 0.964
-     - 0.956
-     - 0.959
+     - 0.952
+     - 0.955
    * -
      -
      - sc7t
      - 0.958
-     - 0.960
-     - 0.954
-     - 0.954
-   * - 4. the same without KE_n and KP_p
-     - under 0.9 at one corner
+     - 0.961
+     - 0.950
+     - 0.948
+   * - 3. supply current with the input low, bare over keepers
+     - 100 or more
      - sc8t
-     - 0.474
-     - 0.310
-     - 0.896
-     - 0.584
+     - 3674
+     - 1842
+     - 2903
+     - 1080
    * -
      -
      - sc7t
-     - 0.441
-     - 0.415
-     - 0.889
-     - 0.881
+     - 3157
+     - 1379
+     - 2569
+     - 767
+   * - 4. least Y over 100 us of evaluation, input low
+     - 0.9 or more
+     - sc8t
+     - 0.957
+     - 0.962
+     - 0.950
+     - 0.954
+   * -
+     -
+     - sc7t
+     - 0.957
+     - 0.958
+     - 0.948
+     - 0.946
+   * - 4. the same without KE_n and KP_p
+     - under 0.9 at one corner
+     - sc8t
+     - 0.352
+     - 0.186
+     - 0.789
+     - 0.319
+   * -
+     -
+     - sc7t
+     - 0.339
+     - 0.293
+     - 0.770
+     - 0.700
 
 Criterion 5 is the section "At 0.30 V" below. Every criterion holds on both
 schematics.
@@ -343,28 +347,28 @@ loads it with two C_i and is the slowest case.
      - dnand2_1 ss
    * - sc8t
      - chain delay
-     - 61.0 ns
-     - 55.1 ns
-     - 68.3 ns
-     - 79.2 ns
+     - 49.0 ns
+     - 40.4 ns
+     - 52.4 ns
+     - 57.6 ns
    * - sc7t
      - chain delay
-     - 62.0 ns
-     - 54.3 ns
-     - 69.5 ns
-     - 79.5 ns
+     - 53.6 ns
+     - 43.8 ns
+     - 54.8 ns
+     - 61.2 ns
    * - sc8t
      - CLKN rise
-     - 83.3 ns
-     - 90.0 ns
+     - 83.8 ns
+     - 92.1 ns
      - 110 ns
-     - 122 ns
+     - 124 ns
    * - sc7t
      - CLKN rise
      - 105 ns
-     - 159 ns
-     - 138 ns
-     - 211 ns
+     - 161 ns
+     - 137 ns
+     - 214 ns
 
 Leakage
 -------
@@ -398,14 +402,14 @@ both schematics, both corners and the bare cells.
      - 56.4 fA
    * - dinv_1
      - evaluated
-     - 22.5 fA
+     - 18.2 fA
      - 51.8 fA
-     - -8.46 fA
-     - 22.9 fA
-     - 97.3 fA
+     - -9.37 fA
+     - 23.4 fA
+     - 93.3 fA
    * - dinv_1
      - precharge
-     - 53.6 fA
+     - 53.5 fA
      - -10.8 fA
      - 162 fA
      - 0
@@ -419,22 +423,22 @@ both schematics, both corners and the bare cells.
      - 64.6 fA
    * - dnand2_1
      - evaluated
-     - 25.0 fA
+     - 18.3 fA
      - 31.6 fA
-     - 1.44 fA
+     - 0.194 fA
      - 46.6 fA
-     - 103 fA
+     - 96.5 fA
    * - dnand2_1
      - precharge
-     - 86.9 fA
+     - 86.4 fA
      - -10.8 fA
-     - 582 fA
+     - 585 fA
      - 0
-     - 669 fA
+     - 671 fA
 
 A VPWR-only reading misses most of the evaluated and precharge states.
 After evaluation KP_p holds FP at CLK, so R_n leaks from CLK to ground with
-VDD across it (52 fA of dinv_1's 97 fA). In precharge CLKN is high, and the
+VDD across it (52 fA of dinv_1's 93 fA). In precharge CLKN is high, and the
 current into CLKN through the keeper stacks and R_n is the largest part. At
 ss the held state rises to 731 fA (dinv_1) and 837 fA (dnand2_1), and the
 evaluated dinv_1 to 1.44 pA.
@@ -442,14 +446,14 @@ evaluated dinv_1 to 1.44 pA.
 These are schematic figures, and they carry a floor. The CDLs give no
 diffusion areas or perimeters, and for a junction with neither the model
 code takes a saturation current of 1e-14 A, so every reverse-biased
-diffusion leaks about 10 fA whatever its size. The inputs' 22 fA for each
+diffusion leaks about 10 fA whatever its size. The inputs' 23 fA for each
 C_i while they are high is that floor on the two diffusions of C_i, and it
 sits inside every other settled figure too. The extracted netlists of the
 drawn cells carry their real areas, so the Liberty leakage will not have
 it.
 
 The held current with and without the keepers is also criterion 3. Over the
-first 100 us of evaluation it is 42 to 81 pA with the keepers, most of it
+first 100 us of evaluation it is 69 to 132 pA with the keepers, most of it
 the charge that E_n draws before the keeper turns it off. Settled, the
 keepers cut the current by 1.5e5 to 2.9e6, well above the reference study's
 10,000. With a clock period of a few microseconds the charge of each start
@@ -472,19 +476,21 @@ rise, and reads Y 1 us after the edge.
      - sc7t ss
    * - dinv_1
      - 20 ns
-     - 20 ns
+     - 50 ns
      - 20 ns
      - 50 ns
    * - dnand2_1
-     - 20 ns
      - 50 ns
-     - 20 ns
+     - 100 ns
      - 50 ns
+     - 100 ns
 
 The cell table gives the least window over corners and schematics, 20 ns
-for both cells, and ``make domino`` fails when the table and the study
-differ. The window is measured at the steps of the list, so the true limit
-lies between 20 and 50 ns. It is shorter than at the lower supplies of the
+for dinv_1 and 50 ns for dnand2_1, and ``make domino`` fails when the table
+and the study differ. The window is measured at the steps of the list, so
+the true limit lies between the step given and the next one. The larger
+C_i of the drawn cells (section Layout) lengthened the windows, as FN takes
+longer to drain. It is shorter than at the lower supplies of the
 sweep (window column of ``reports/domino_sweep.rst``), while the chain,
 whose second stage takes its input through inv_1, evaluates at both
 corners.
@@ -496,7 +502,7 @@ At tt 0.30 V neither cell evaluates on either schematic. With data rising
 at CLK rise, Y stays at 1.03 to 1.04 VDD 1 us later, and the chain's second
 stage does not fall at all. The coupled input cannot lift FN enough there,
 because C_i is in depletion and every device is deep in subthreshold. The
-hold passes with and without the keepers (0.970 and 0.972 VDD for dinv_1 on
+hold passes with and without the keepers (0.967 and 0.970 VDD for dinv_1 on
 sc8t), because nothing conducts enough to move Y in 100 us.
 
 Hand checks
@@ -520,29 +526,29 @@ source schematic, in ``tests/dominohand.test`` and
      - 0.986
      - 0.8 to 1.25
    * - dinv_1 held, bare (P_p on)
-     - 161 nA
+     - 162 nA
      - 171 nA
-     - 0.945
+     - 0.947
      - 0.8 to 1.25
    * - dinv_1 evaluated (R_n, P_p and C_i)
-     - 97.3 fA
+     - 93.3 fA
      - 86.1 fA
-     - 1.129
+     - 1.084
      - 0.8 to 1.5
    * - dnand2_1 evaluated
-     - 103 fA
+     - 96.5 fA
      - 87.2 fA
-     - 1.183
+     - 1.107
      - 0.8 to 1.5
    * - dinv_1 CLKN rise, sixteen gates
-     - 83.3 ns
+     - 83.8 ns
      - 83.9 ns
-     - 0.993
+     - 0.999
      - 0.8 to 1.6
    * - dnand2_1 CLKN rise, sixteen gates
      - 110 ns
      - 81.8 ns
-     - 1.346
+     - 1.343
      - 0.8 to 1.6
 
 The currents come from operating points of single devices at the sizes of
@@ -555,15 +561,186 @@ gate, 1.40 fF a dnand2_1 gate and 1.28 fF of the driver), each averaged at
 CLKN also charges once R_p has raised FNB, hence 1.35.
 
 The second simulation places all sixteen gates on one dclkdrv_1 instead of
-one gate and an F source. For dinv_1 it gives the hold (0.9595 against
-0.9595), the lowest FP (-0.1620 V against -0.1615 V), the chain delay (62.2
-ns against 61.0 ns), the CLKN rise (83.28 ns against 83.27 ns) and the
+one gate and an F source. For dinv_1 it gives the hold (0.9571 against
+0.9571), the lowest FP (-0.1615 V against -0.1611 V), the chain delay (51.1
+ns against 49.0 ns), the CLKN rise (83.80 ns against 83.79 ns) and the
 window (evaluated with data at 20 ns, not at 50 ns). Its oxide figure is
-1.2533 V against the study's 1.2520 V, 0.9990 of it, just under the check's
+1.3518 V against the study's 1.3499 V, 0.9985 of it, just under the check's
 floor of 0.999. The check takes the study as never lower, and the two
 differ in time step (0.5 ns against the oxide bench's 1 ns) and in placing
 the gates. The case stays in as a listed miss in ``signoff/pending``
 (``tests:dominocheck-oxide``).
+
+Layout
+------
+
+The three cells are painted on the source template by
+``cells/CELL/CELL.tcl`` with the paint helpers of the static cells. Each
+device carries its schematic name as a gate label, and the inner nets (FN,
+FP, the keeper stack nodes, and N1, FNA and FNB in dnand2_1) carry theirs.
+Pins are li1 over points of the template's pin grid. The nMOS band holds
+far more devices than the pMOS band (eight against three in dinv_1), so the
+nMOS runs set every width. No two runs of a cell share a diffusion net, so each run stands
+0.27 um (diff/tap.3) from the next.
+
+.. list-table:: Cell widths
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - nMOS runs, left to right
+     - static cell of the same function
+     - its sites
+   * - dinv_1
+     - 15
+     - C_i; the keeper stack with E_n; R_n
+     - inv_1
+     - 3
+   * - dnand2_1
+     - 29
+     - R_n; C_iA; both keeper stacks with the evaluation stack; C_iB
+     - nand2_1
+     - 3
+   * - dclkdrv_1
+     - 5
+     - the four pull-down fingers
+     - inv_1
+     - 3
+
+- In dinv_1 the keeper stack and E_n share the CLKN column: FN, four Y
+  gates, CLKN, E_n, Y. The runs, the gaps and 0.135 um at each cell edge
+  take 6.71 um, 0.27 um more than fourteen sites.
+- In dnand2_1 one run holds both keeper stacks and the evaluation stack,
+  symmetric about Y: FNA, six Y gates, CLKN, E_nB, N1, E_nA, Y, E_nA, N1,
+  E_nB, CLKN, six Y gates, FNB. It needs seven contacts, the fewest that
+  these nets allow. The runs, the gaps and the edge margins take 13.25 um,
+  0.37 um more than twenty-eight sites.
+- dclkdrv_1 joins its four gates with one poly bar across the gap, which
+  carries the A contact. Its single pMOS sits under the second gate.
+
+li1 cannot reach the keeper's CLKN column in either gate cell, because FN
+(FNA, FNB) passes over it, so a met1 strap along the bottom of the cell
+joins it to R_n's gate contact. dinv_1 carries FP on a met1 track under the
+VPWR rail, and dnand2_1 carries CLK on a met1 track near the top. These
+straps keep m1.2 from the rails, and the LEF covers them as CLKN pin shapes
+or obstructions.
+
+The first drawings used the study's sizes, with C_i at 0.42 / 1.00 in
+dinv_1 and 0.65 / 1.00 in dnand2_1. On their extracted netlists the chain
+at ss did not evaluate its second stage (fall 0.0006 for dinv_1 and 0.0011
+for dnand2_1), and at tt it took 373 and 506 ns against the schematics' 61
+and 68 ns. Those exploratory runs are not kept in the repository. The
+schematics carry no diffusion areas, so the study saw neither junction
+capacitance nor wiring. On the first dinv_1, FN carried 1.27 fF of wiring,
+0.27 fF of it to Y, and Y carried 1.13 fF. In the first dnand2_1, Y carried
+2.79 fF, FNA 1.83 fF and FNB 1.75 fF. The extra load on FN dilutes the
+coupling of C_i, so an input edge lifts FN less (0.34 V against 0.50 V for
+the first stage of the dinv_1 chain at tt), and Y falls less quickly
+against P_p. The second stage's input then arrives after its keeper has
+drained FN. Coupling from Y into FP and FN costs more than the same
+capacitance to ground, because Y falls as the gate evaluates and pulls
+both the wrong way.
+
+We therefore took every C_i to 0.65 / 2.00 (0.53 / 2.00 in sc7t) and
+redrew both gates for the least coupling from Y to FN and FP: short FN and
+FP routes near their devices, Y crossing them at right angles, and li1
+strips at VPWR between Y and the FN routes in dnand2_1. The redraw took the
+coupling from Y to FP from 0.177 to 0.082 fF in dinv_1, and the coupling
+from Y to FNA and FNB from 0.50 and 0.39 fF to 0.13 fF each in dnand2_1.
+The study, rerun on the new schematics, still meets every criterion at the
+chosen supply, and the sweep's range grew at its upper end (section
+Supply).
+
+Extracted cells
+---------------
+
+signoff runs the hold and chain benches on the netlists that it extracts
+from the drawn cells, with CLKN from the extracted dclkdrv_1 at sixteen
+gates, as the rows of the domino configuration. The table sets them beside
+the same benches on the schematics. The figures come from ``signoff sim
+signoff/whisk_sc8t_domino.toml`` with the benches hold and chain, with and
+without ``--schematic``, at 9dbf03d. ``signoff run
+signoff/whisk_sc8t_domino.toml`` at that commit gave the same row figures.
+
+.. list-table:: Hold and chain, schematic and extracted
+   :header-rows: 1
+
+   * - figure
+     - cell
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+   * - hold, least Y over VDD
+     - dinv_1
+     - 0.957
+     - 0.929
+     - 0.962
+     - 0.954
+   * -
+     - dnand2_1
+     - 0.950
+     - 0.917
+     - 0.954
+     - 0.954
+   * - chain fall over VDD
+     - both
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - chain high over VDD
+     - dinv_1
+     - 0.958
+     - 0.934
+     - 0.964
+     - 0.960
+   * -
+     - dnand2_1
+     - 0.952
+     - 0.921
+     - 0.955
+     - 0.956
+   * - chain delay
+     - dinv_1
+     - 49.0 ns
+     - 68.4 ns
+     - 40.4 ns
+     - 201 ns
+   * -
+     - dnand2_1
+     - 52.4 ns
+     - 59.1 ns
+     - 57.6 ns
+     - 244 ns
+   * - CLKN rise
+     - dinv_1
+     - 83.8 ns
+     - 152 ns
+     - 92.1 ns
+     - 165 ns
+   * -
+     - dnand2_1
+     - 110 ns
+     - 246 ns
+     - 124 ns
+     - 274 ns
+
+Every row figure moves by less than 4%, and each still meets its 0.9 VDD.
+The hold and the precharged Y fall most at tt, where the keepers and E_n
+conduct more against the added load. Two figures that no row binds move by
+more than 10%.
+
+- The chain delay grows by 1.1 to 1.4 times at tt and by 4.2 to 5.0 times
+  at ss, for the reasons of the section Layout. What is left after the
+  redraw is mostly junction capacitance: the drain of R_p on FN is already
+  the smallest contacted drain, and with every wire on Y, FN and FP
+  removed from the extracted netlist the dinv_1 chain at ss still takes
+  109 ns.
+- CLKN rises 1.8 to 2.2 times more slowly. The extracted gates add the
+  junctions of E_n and the keeper stacks and the met1 strap to CLKN,
+  and the driver's minimum pull-up charges that load for all sixteen gates.
+  At 274 ns the slowest still leaves most of the 1 us precharge.
 
 Benches
 -------
