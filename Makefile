@@ -99,7 +99,8 @@ $(SC8T_VERILOG) &: $(SC8T)/lib/whisk_sc8t__$(call label,tt).lib char/verilog.tcl
 # DATASHEETS AND PICTURES
 # Datasheets are timing views, so they are written once a supply domain
 SC8T_DATASHEETS := $(SC8T_CELLS:%=$(SC8T)/doc/static/whisk_sc8t__%.rst)
-SC8T_PICTURES := $(SC8T_CELLS:%=$(SC8T)/pictures/whisk_sc8t__%.png)
+SC8T_PICTURES := $(SC8T_CELLS:%=$(SC8T)/pictures/whisk_sc8t__%.png) \
+	$(SC8T_DOMINO:%=$(SC8T)/pictures/whisk_sc8t__%.png)
 KIT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 datasheet: $(SC8T_DATASHEETS)
