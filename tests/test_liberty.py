@@ -100,8 +100,11 @@ def table_entry(name):
     return entry
 
 
+# The Liberty files here are the static domain's; the domino cells have a
+# LEF too, and a domino Liberty of their own
 def expected_cells():
-    return sorted(path.stem for path in (VIEWS / "lef").glob(f"{LIBRARY}__*.lef"))
+    names = sorted(path.stem for path in (VIEWS / "lef").glob(f"{LIBRARY}__*.lef"))
+    return [name for name in names if "static" in table_entry(name)["domains"]]
 
 
 CELLS = expected_cells()
