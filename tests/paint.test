@@ -113,6 +113,22 @@ namespace eval ::tests::paint {
         ::whisk::paint::diffusion n 0.28 0.96 0.555
     } -returnCodes error -result {n width 0.555 is off the 0.01 um grid}
 
+    test paint-2.9 {a run placed from its bottom edge inside the band passes} -setup fresh -body {
+        ::whisk::paint::diffusion p 0.28 0.96 0.54 1.485
+    } -match lengths -result {0.28 1.485 0.96 2.025}
+
+    test paint-2.10 {a run placed one step below its band fails} -setup fresh -body {
+        ::whisk::paint::diffusion n 0.28 0.96 0.52 0.23
+    } -returnCodes error -result {n run from 0.23 to 0.750 leaves the band {0.235 0.885}}
+
+    test paint-2.11 {a run placed one step past the top of its band fails} -setup fresh -body {
+        ::whisk::paint::diffusion p 0.28 0.96 0.54 1.95
+    } -returnCodes error -result {p run from 1.95 to 2.490 leaves the band {1.485 2.485}}
+
+    test paint-2.12 {a run placed against the top of its band passes} -setup fresh -body {
+        ::whisk::paint::diffusion p 0.28 0.96 0.54 1.945
+    } -match lengths -result {0.28 1.945 0.96 2.485}
+
     test paint-2.8 {an unknown device kind fails} -setup fresh -body {
         ::whisk::paint::diffusion x 0.28 0.96 0.5
     } -returnCodes error -result {device kind x is not n or p}
@@ -167,6 +183,11 @@ namespace eval ::tests::paint {
         ::whisk::paint::band_gate 0.53 0.15 [::whisk::paint::diffusion p 0.28 0.96 1.00] 1.355
         lmap shape [lrange $::whisk::paint::shapes end-1 end] {lindex $shape 0}
     } -result {poly scpmoshvt}
+
+    test paint-3.13 {an mcon is a contact-sized viali square at its corner} -setup fresh -body {
+        ::whisk::paint::mcon 0.32 0.41
+        lindex $::whisk::paint::shapes end
+    } -match lengths -result {viali 0.32 0.41 0.49 0.58}
 
     # LABELS THAT ARE NOT PORTS
 

@@ -25,7 +25,10 @@ namespace eval ::whisk::kitrules {
         li.5            0.08
         npc.4           0.1
         ct.1            0.17
+        m1.1            0.14
+        m1.2            0.14
         m1.4            0.03
+        m1.5            0.06
         w_min           0.42
     }
 }

@@ -261,8 +261,9 @@ proc ::whisk::paint::columns {x0 length pattern} {
     return $result
 }
 
-# A diffusion run of width w, against the band's outer edge
-proc ::whisk::paint::diffusion {kind x1 x2 w} {
+# A diffusion run of width w, against the band's outer edge, or from
+# bottom up where the run must sit elsewhere in its band
+proc ::whisk::paint::diffusion {kind x1 x2 w {bottom ""}} {
     variable wmin
     lassign [band $kind] low high
     grid_steps $w [get width_grid] "$kind width"
@@ -272,16 +273,20 @@ proc ::whisk::paint::diffusion {kind x1 x2 w} {
     if {$w > $high - $low + 1e-9} {
         error "$kind width $w does not fit the band {$low $high}"
     }
-    if {$kind eq "n"} {
+    if {$bottom ne ""} {
+        set y1 $bottom
+        set y2 [format %.3f [expr {$bottom + $w}]]
+        if {$y1 < $low - 1e-9 || $y2 > $high + 1e-9} {
+            error "$kind run from $y1 to $y2 leaves the band {$low $high}"
+        }
+    } elseif {$kind eq "n"} {
         set y1 $low
         set y2 [format %.3f [expr {$low + $w}]]
-        set layer ndiffusion
     } else {
         set y1 [format %.3f [expr {$high - $w}]]
         set y2 $high
-        set layer pdiffusion
     }
-    return [rect $layer $x1 $y1 $x2 $y2]
+    return [rect ${kind}diffusion $x1 $y1 $x2 $y2]
 }
 
 # A gate column needs poly.7 of its run on either side
@@ -504,6 +509,12 @@ proc ::whisk::paint::gate_contact {x y gate {enclose x}} {
         return [li $x [format %.3f [expr {$y - $li}]] $x2 [format %.3f [expr {$y2 + $li}]] "gate contact at $x"]
     }
     return [li [format %.3f [expr {$x - $li}]] $y [format %.3f [expr {$x2 + $li}]] $y2 "gate contact at $x"]
+}
+
+# An mcon with its lower left corner at x y
+proc ::whisk::paint::mcon {x y} {
+    set size [rule ct.1]
+    return [rect viali $x $y [format %.3f [expr {$x + $size}]] [format %.3f [expr {$y + $size}]]]
 }
 
 # li1 that either joins a rail's li1 or keeps li.3 from it

@@ -19,14 +19,6 @@ proc wire {x1 y1 x2 y2 what} {
     return [whisk::paint::li [um $x1] [um $y1] [um $x2] [um $y2] $what]
 }
 
-# A pMOS run against the inner edge of its band, so that its gate meets a
-# contact in the gap without a long poly stem
-proc inner_pdiffusion {x1 x2 w} {
-    lassign [whisk::paint::band p] low high
-    whisk::paint::grid_steps $w [whisk::paint::get width_grid] "p width"
-    return [whisk::paint::rect pdiffusion $x1 $low $x2 [um [expr {$low + $w}]]]
-}
-
 # An mcon with its met1 pad, 0.06 past the cut along the long axis and
 # 0.03 along the other
 proc via {x y {long x}} {
@@ -35,7 +27,7 @@ proc via {x y {long x}} {
     set along_x $side
     set along_y $side
     set along_$long [expr {2 * $side}]
-    whisk::paint::rect viali $x $y [um [expr {$x + $cut}]] [um [expr {$y + $cut}]]
+    whisk::paint::mcon $x $y
     return [list [um [expr {$x - $along_x}]] [um [expr {$y - $along_y}]] \
         [um [expr {$x + $cut + $along_x}]] [um [expr {$y + $cut + $along_y}]]]
 }
@@ -111,7 +103,9 @@ lassign [whisk::paint::columns [um [expr {$fp_cx - $pad_side - $to_gate}]] $leng
 if {$pp_y < $y_p - 1e-9} {
     error "P_p's drain at $pp_y is left of the Y riser at $y_p"
 }
-set pp_diff [inner_pdiffusion $pp_left $pp_right $p_width]
+# P_p sits against the inner edge of its band, so that its gate meets a
+# contact in the gap without a long poly stem
+set pp_diff [whisk::paint::diffusion p $pp_left $pp_right $p_width [lindex [whisk::paint::band p] 0]]
 
 # GATES
 # The keeper's Y bar runs along the top of the contact row, away from the
@@ -231,7 +225,7 @@ set fp_strap [wire $fp_x [lindex $rn_drain 1] [expr {$fp_x + $cut}] [expr {$via_
 wire $fp_cx [expr {[lindex $fp_pad 3] - $line}] [expr {$fp_x + $cut}] [lindex $fp_pad 3] "FP link"
 set fp_via_1 [via $fp_p $via_y]
 set fp_via_2 [via $fp_x $via_y]
-set track_width 0.14                    ;# m1.1
+set track_width [whisk::paint::rule m1.1]
 whisk::paint::rect metal1 [lindex $fp_via_1 0] [um [expr {[lindex $fp_via_1 3] - $track_width}]] \
     [lindex $fp_via_2 2] [lindex $fp_via_2 3]
 foreach pad [list $fp_via_1 $fp_via_2] {

@@ -16,17 +16,6 @@ proc ::dnand2::rule {name} {
     return [::whisk::paint::rule $name]
 }
 
-# A diffusion run of width w from y1 up, anywhere in its band
-proc ::dnand2::run {kind x1 x2 y1 w} {
-    lassign [::whisk::paint::band $kind] low high
-    set y2 [um [expr {$y1 + $w}]]
-    if {$y1 < $low - 1e-9 || $y2 > $high + 1e-9} {
-        error "$kind run {$x1 $y1 $x2 $y2} leaves the band {$low $high}"
-    }
-    set layer [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
-    return [::whisk::paint::rect $layer $x1 $y1 $x2 $y2]
-}
-
 # A poly contact on a pad of its own, the pad long in y. The li1 pad
 # encloses the contact at its ends in x or y. Magic grows NPC around a
 # contact off the npc band.
@@ -46,11 +35,6 @@ proc ::dnand2::poly_contact {x y {enclose x}} {
     return [::whisk::paint::li [um [expr {$x - $li}]] $y [um [expr {$x2 + $li}]] $y2 "poly contact at $x"]
 }
 
-proc ::dnand2::mcon {x y} {
-    set size [rule ct.1]
-    ::whisk::paint::rect viali $x $y [um [expr {$x + $size}]] [um [expr {$y + $size}]]
-}
-
 # A pMOS lying across the band: drain contact at the bottom, gate across the
 # middle, source contact at the top with its li1 up to reach. Returns the
 # diffusion, the gate poly and the two li1 pads.
@@ -61,7 +45,7 @@ proc ::dnand2::cross_pfet {name x y width length reach} {
     set li [rule li.5]
     set x2 [um [expr {$x + $width}]]
     set top [um [expr {$y + 2 * ($end + $size + $gap) + $length}]]
-    set diff [run p $x $x2 $y [um [expr {$top - $y}]]]
+    set diff [::whisk::paint::diffusion p $x $x2 [um [expr {$top - $y}]] $y]
     set gate_y [um [expr {$y + $end + $size + $gap}]]
     set gate_y2 [um [expr {$gate_y + $length}]]
     set overhang [rule poly.8]
@@ -112,10 +96,10 @@ set space [::dnand2::rule li.3]
 set enclosure [::dnand2::rule li.5]
 set height [whisk::paint::get row_height]
 set pdiff_space 0.235                  ;# poly licon to p diffusion, licon.9 with psdm.5a
-set metal_width 0.14                   ;# m1.1
-set metal_space 0.14                   ;# m1.2
+set metal_width [::dnand2::rule m1.1]
+set metal_space [::dnand2::rule m1.2]
 set metal_side [::dnand2::rule m1.4]
-set metal_end 0.06                     ;# m1.5
+set metal_end [::dnand2::rule m1.5]
 lassign [whisk::paint::get nband] n_low n_high
 set p_low [lindex [whisk::paint::get pband] 0]
 set npc_low [lindex [whisk::paint::get npc] 0]
@@ -157,7 +141,7 @@ set columns [whisk::paint::columns $big_x0 $length {c g g g g g g c g c g c g c 
 lassign $columns left fna_end ka_1 ka_2 ka_3 ka_4 ka_5 ka_6 clkn_left fnb_left_x n1_left \
     fna_left_x y_x fna_right_x n1_right fnb_right_x clkn_right kb_6 kb_5 kb_4 kb_3 kb_2 kb_1 \
     fnb_end right
-set big [::dnand2::run n $left $right $run_y $n_width]
+set big [::whisk::paint::diffusion n $left $right $n_width $run_y]
 
 set cb_x0 [::dnand2::um [expr {$right + [::dnand2::rule diff/tap.3]}]]
 lassign [whisk::paint::columns $cb_x0 $cap_length {c g c}] cb_left cb_b1 cb_gate_x cb_b2 cb_right
@@ -170,7 +154,7 @@ set pp_fp_x [::dnand2::um [expr {$rn_gate_x + $length + [::dnand2::rule poly.2] 
 set pp_gate_x [::dnand2::um [expr {$pp_fp_x + ($contact - $length) / 2.0}]]
 set pp_x0 [::dnand2::um [expr {$pp_gate_x - [::dnand2::rule licon.11] - $contact - [::dnand2::rule licon.5a]}]]
 lassign [whisk::paint::columns $pp_x0 $length {c g c}] pp_left pp_vpwr pp_gate_x pp_y pp_right
-set pp_diff [::dnand2::run p $pp_left $pp_right $p_low $p_width]
+set pp_diff [::whisk::paint::diffusion p $pp_left $pp_right $p_width $p_low]
 
 # The Y contact over the end of P_p's drain stands poly.2 clear of P_p's
 # gate, and KP_p, lying across the band with its FP drain at the bottom,
@@ -348,14 +332,14 @@ whisk::paint::rect poly $kp_y_x [lindex $kp_gate 1] [::dnand2::um [expr {$kp_y_x
 # and Y. The strap joins KP_p's source to the side contacts of R_pA's and
 # R_pB's gates.
 set kp_clk [lindex $kp_source 0]
-::dnand2::mcon $kp_clk $clk_y
+::whisk::paint::mcon $kp_clk $clk_y
 foreach {x gate} [list $ra_clk_x $ra_gate $rb_clk_x $rb_gate] {
     lassign $gate gx1 gy1 gx2 gy2
     whisk::paint::rect poly [::dnand2::um [expr {min($x, $gx1)}]] $gy1 \
         [::dnand2::um [expr {max($x + $contact, $gx2)}]] $gy2
     whisk::paint::rect poly $x $gy1 [::dnand2::um [expr {$x + $contact}]] $clk_y
     ::dnand2::poly_contact $x $clk_y
-    ::dnand2::mcon $x $clk_y
+    ::whisk::paint::mcon $x $clk_y
 }
 whisk::paint::rect metal1 [::dnand2::um [expr {$kp_clk - $metal_end}]] [::dnand2::um [expr {$clk_y - $metal_side}]] \
     [::dnand2::um [expr {$rb_clk_x + $contact + $metal_end}]] $clk_top
@@ -369,9 +353,9 @@ whisk::paint::rect poly [::dnand2::um [expr {$rn_vgnd - [::dnand2::rule licon.8]
     [::dnand2::um [expr {$level_p_top + [::dnand2::rule licon.8a]}]]
 whisk::paint::contacts $clkn_left $big -below $low_li
 whisk::paint::contacts $clkn_right $big -below $low_li
-::dnand2::mcon $rn_vgnd $level_p
-::dnand2::mcon $clkn_left $low_y
-::dnand2::mcon $clkn_right $low_y
+::whisk::paint::mcon $rn_vgnd $level_p
+::whisk::paint::mcon $clkn_left $low_y
+::whisk::paint::mcon $clkn_right $low_y
 whisk::paint::rect metal1 [::dnand2::um [expr {$rn_vgnd - $metal_side}]] $strap_y \
     [::dnand2::um [expr {$rn_vgnd + $contact + $metal_side}]] [::dnand2::um [expr {$level_p_top + $metal_end}]]
 whisk::paint::rect metal1 [::dnand2::um [expr {$rn_vgnd - $metal_side}]] $strap_y \
