@@ -80,8 +80,9 @@ Findings of the first review
        printed by CI, and a share of the budget for each stage.
      - ``tests/stage.sh`` prints each stage of ``make test`` and ``.ci/run``,
        the characterisation (char) and its cross-check (chartest) among them.
-       ``doc/ci_budget.rst`` holds the shares and the measured figures. The
-       2-core projection of the whole plan is open in ``signoff/pending``.
+       ``doc/ci_budget.rst`` holds the shares in 2-core wall minutes and the
+       measured figures. The projection of the whole plan is open in
+       ``signoff/pending``.
    * - D6
      - inv_1 in two supply domains would have one Verilog view.
      - blocks release 1
@@ -198,9 +199,10 @@ and listed the case in ``signoff/pending`` under ``review:``.
        case was first judged against 120 minutes, but the specification
        holds CI to 60 minutes, and the first shares (226 core-minutes)
        project to about 114 minutes on 2 cores.
-     - 110 core-minutes in all. The core-minute shares per stage in
-       ``doc/ci_budget.rst`` take 84 of them (about 44 minutes on 2 cores),
-       and every later stage is sized to its share. The other 26 are held
-       against the host's speed, which moves by a third between runs.
-     - still open and listed: the case holds by arithmetic, and the
-       projection stays open until all four configurations run
+     - The budget is kept in wall minutes measured on 2 cores, 45 in all
+       so that a host a third slower still ends within 60, after the review
+       of the domino timing found 0.64 wall minutes for each core-minute on
+       2 cores. ``doc/ci_budget.rst`` gives every stage its share of the 45.
+     - still open and listed: ``.ci/run`` at 1105156 took 14.1 minutes
+       under ``taskset -c 0,1`` with two of the four configurations, and
+       the projection stays open until all four run

@@ -68,7 +68,7 @@ never edited here.
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `reports/` | short committed reports |
-| `tests/` | tcltest and pytest suites, `cases/` and `fixtures/` |
+| `tests/` | tcltest and pytest suites, `cases/`, `fixtures/` and the planted faults of signoff's configurations (`faults/`) |
 
 `make views` copies the built views into `libs/` and the built study reports
 from `build/reports/` into `reports/`, for a commit.
