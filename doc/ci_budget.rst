@@ -86,10 +86,10 @@ total           846 s        22.63
 Core-minutes on this host
 -------------------------
 
-Earlier pairs of runs at 63ec1cc saw the char stage spend 13% to a third
-more core-minutes on 2 cores than on 8. We traced it to the measurement.
-The host's speed moves from minute to minute, and in those pairs the 2-core
-run came later and ran twice as long.
+Earlier pairs of runs saw the char stage spend 13% (the last pair, at
+63ec1cc) to a third more core-minutes on 2 cores than on 8. We traced it to
+the measurement. The host's speed moves from minute to minute, and in the
+last pair the 2-core run came later and ran twice as long.
 
 - ngspice is nearly all of the stage. A run of the char stage under
   ``taskset -c 0,1`` at a5034e5, from no characterisation output, spent 6.03
