@@ -750,8 +750,8 @@ fanout it states, with both cells side by side, each on its own dclkdrv_1
 and loaded by inv_1, and figures printed as ``name = number`` (a share of
 VDD, a current in A, a time in s or a voltage in V). The models,
 temperature, ``vdd`` and cells come from the caller, as from signoff's
-``[[bench]]``, so the hold and chain benches can become the spec rows of
-the domino configuration unchanged. Both of those print only lower bounds,
+``[[bench]]``, so the hold and chain benches serve unchanged as the
+benches of the domino configuration's rows. Both of those print only lower bounds,
 because signoff fails a figure that meets a lone upper bound by being
 negative.
 
