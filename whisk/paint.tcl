@@ -106,24 +106,26 @@ proc ::whisk::paint::magic {action args} {
     }
 }
 
+proc ::whisk::paint::microns {args} {
+    variable scale
+    return [lmap value $args {format %.3f [expr {double($value) / $scale}]}]
+}
+
 # Paints nothing; rect keeps every shape in um, and labels are kept here
 # in um, for tests and for tools that read the drawing
 proc ::whisk::paint::record {action args} {
     variable labels
     variable texts
-    variable scale
     switch -- $action {
         begin {}
         paint {}
         label {
             lassign $args layer x1 y1 x2 y2 name number class use
-            set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {double($value) / $scale}]}]
-            lappend labels [list $layer {*}$box $name $number $class $use]
+            lappend labels [list $layer {*}[microns $x1 $y1 $x2 $y2] $name $number $class $use]
         }
         text {
             lassign $args layer x1 y1 x2 y2 name
-            set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {double($value) / $scale}]}]
-            lappend texts [list $layer {*}$box $name]
+            lappend texts [list $layer {*}[microns $x1 $y1 $x2 $y2] $name]
         }
         property {}
         default {
