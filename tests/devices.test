@@ -315,16 +315,27 @@ test devices-domino {the check covers the domino schematics and their clock driv
         }]]]
 } -result {1 1 1 {{pass pass}}}
 
-# Every committed dense CDL of a domino cell of the cell table, whichever exist
-test devices-domino-dense {the check covers the dense domino schematics} -body {
-    set paths [lmap path [::whisk::devices::project] {::whisk::table::relative $path}]
-    set dense {}
+# Every committed CDL of a domino cell of the cell table in the given
+# libraries, whichever exist, relative to the project
+proc domino_views {libraries} {
+    set paths {}
     dict for {cell entry} [::whisk::table::table] {
-        set path libs/whisk_sc7t/cdl/whisk_sc7t__$cell.cdl
-        if {[dict get $entry class] eq "domino" && [file exists [file join $root $path]]} {
-            lappend dense $path
+        if {[dict get $entry class] ne "domino"} {
+            continue
+        }
+        foreach library $libraries {
+            set path libs/$library/cdl/${library}__$cell.cdl
+            if {[file exists [file join $::root $path]]} {
+                lappend paths $path
+            }
         }
     }
+    return $paths
+}
+
+test devices-domino-dense {the check covers the dense domino schematics} -body {
+    set paths [lmap path [::whisk::devices::project] {::whisk::table::relative $path}]
+    set dense [domino_views whisk_sc7t]
     if {![llength $dense]} {
         error "no dense CDL of a domino cell in libs/whisk_sc7t/cdl"
     }
@@ -349,22 +360,11 @@ test devices-domino-dense {the check covers the dense domino schematics} -body {
 # The domino cells run in a supply domain of their own, so their drawn
 # views, source and dense, are loaded once more at its corners
 test devices-domino-corners {the domino views load at the corners of the domino domain} -body {
-    set paths {}
-    dict for {cell entry} [::whisk::table::table] {
-        if {[dict get $entry class] ne "domino"} {
-            continue
-        }
-        foreach library {whisk_sc8t whisk_sc7t} {
-            set path [file join $root libs $library cdl ${library}__$cell.cdl]
-            if {[file exists $path]} {
-                lappend paths $path
-            }
-        }
-    }
-    set result [::whisk::devices::check $paths {tt ss} -folder [file join $scratch domino] \
-        -limits [file join $root signoff domino.limits.toml]]
+    set paths [domino_views {whisk_sc8t whisk_sc7t}]
+    set result [::whisk::devices::check [lmap path $paths {file join $root $path}] {tt ss} \
+        -folder [file join $scratch domino] -limits [file join $root signoff domino.limits.toml]]
     set drawn [lmap cell {dinv_1 dnand2_1 dclkdrv_1} {
-        expr {[file join $root libs whisk_sc8t cdl whisk_sc8t__$cell.cdl] in $paths}
+        expr {"libs/whisk_sc8t/cdl/whisk_sc8t__$cell.cdl" in $paths}
     }]
     list {*}$drawn [expr {[dict size [dict get $result devices]] > 0}] \
         [join [::whisk::devices::failures $result] \n]
