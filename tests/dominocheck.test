@@ -21,7 +21,9 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 # The groups are copies with data at CLK rise (early), at the window and at
 # the next arrival after it, and with the inputs low (still), and a chain of
 # two stages with data at CLK rise whose first stage is copied to make up
-# the fanout. FP falls lowest at the CLK fall after an evaluation with the
+# the fanout. Three more groups watch one gate with its input low: beside
+# copies whose data rises with CLK (busy) or 10 ns after it (behind), and
+# alone on its driver (alone). FP falls lowest at the CLK fall after an evaluation with the
 # inputs low, coupled through KP_p while CLKN rises slowly and R_n is still
 # off, so one more group of copies with the inputs low has a clock of its own
 # that falls 1 us after its rise, as the oxide bench's does.
@@ -30,11 +32,11 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 # most 0.5 ns, because at tt 0.62 V, where the steps were set, Y of a gate
 # whose data came just after the window fell slowly and read 0.29 VDD after
 # 1 us at 0.2 and 0.5 ns steps, but 0.23 to 0.25 at 1 ns and under 0.02 at
-# 2 ns and above. The held copies take 10 ns steps over their 100 us, which
-# moved the hold bench's least Y by 0.2% against 2 ns steps.
+# 2 ns and above. The copies with the inputs low (still) take 10 ns steps
+# over their 100 us, which moved their least Y by 0.2% against 2 ns steps.
 set groups {
     early {3.5u 0.5n} inside {3.5u 0.5n} outside {3.5u 0.5n} fall {3.5u 0.5n}
-    chain {3.5u 0.5n} still {102u 10n}
+    chain {3.5u 0.5n} still {102u 10n} busy {3.5u 0.5n} behind {3.5u 0.5n} alone {3.5u 0.5n}
 }
 
 proc deck {groups stop step} {
@@ -62,6 +64,25 @@ proc deck {groups stop step} {
                     "Xmiddle$copy yfirst$copy 0 0 vpwr vpwr between$copy whisk_sc8t__inv_1"
             }
             lappend measures "meas tran fell when v(ysecond)=[expr {$vdd / 2}] fall=1"
+            continue
+        }
+
+        # One watched gate with its input low, and neighbours with data
+        set neighbours [dict create busy 2e-6 behind 2.01e-6 alone ""]
+        if {[dict exists $neighbours $group]} {
+            set start [dict get $neighbours $group]
+            lappend lines "Xdrv$group clk 0 0 vpwr vpwr clkn$group whisk_sc8t__dclkdrv_1" \
+                "X${group}0 0 clk clkn$group 0 0 vpwr vpwr y${group}0 whisk_sc8t__dinv_1" \
+                "Xl${group}0 y${group}0 0 0 vpwr vpwr l${group}0 whisk_sc8t__inv_1"
+            if {$start ne ""} {
+                lappend lines "Vd$group d$group 0 pwl(0 0 $start 0 [expr {$start + 1e-9}] $vdd)"
+                for {set copy 1} {$copy < $fanout} {incr copy} {
+                    set gate $group$copy
+                    lappend lines "X$gate d$group clk clkn$group 0 0 vpwr vpwr y$gate whisk_sc8t__dinv_1" \
+                        "Xl$gate y$gate 0 0 vpwr vpwr l$gate whisk_sc8t__inv_1"
+                }
+            }
+            lappend measures "meas tran held$group min v(y${group}0) from=2u to=3.5u"
             continue
         }
 
@@ -170,6 +191,8 @@ proc measure {} {
             lappend names fell
         } elseif {$group eq "fall"} {
             lappend names rise
+        } elseif {$group in {busy behind alone}} {
+            lappend names held$group
         }
         dict for {figure source} $::picks {
             if {[lindex $source 0] eq $group} {
@@ -198,6 +221,9 @@ proc measure {} {
 
 proc worst {values fanout} {
     set worst [dict create fell [dict get $values fell] rise [dict get $values rise]]
+    foreach group {busy behind alone} {
+        dict set worst held$group [dict get $values held$group]
+    }
     dict for {figure source} $::picks {
         set found {}
         for {set copy 1} {$copy <= $fanout} {incr copy} {
@@ -206,6 +232,8 @@ proc worst {values fanout} {
         dict set worst $figure [::tcl::mathfunc::[lindex $source 1] {*}$found]
     }
     dict set worst fpfloor [expr {min([dict get $worst fpearly], [dict get $worst fpfall])}]
+    dict set worst held [::tcl::mathfunc::min [dict get $worst still] [dict get $worst heldbusy] \
+        [dict get $worst heldbehind] [dict get $worst heldalone]]
     return $worst
 }
 
@@ -247,7 +275,10 @@ test dominocheck-limits-sign {figures of opposite sign or against zero are refus
 test dominocheck-worst {the worst copy is taken whichever comes first} -body {
     set found {}
     foreach order {0 1} {
-        set values {fell 1 rise 1}
+        set values {fell 1 rise 1 heldbusy 0.8 heldbehind 0.85 heldalone 0.9}
+        if {$order} {
+            set values {fell 1 rise 1 heldbusy 0.9 heldbehind 0.85 heldalone 0.8}
+        }
         foreach {figure low high} {fnpeak 0.9 1.0 fpearly -0.2 -0.1 fpfall -0.3 -0.15
                 inside 0.01 0.02 outside 0.5 0.6 still 0.95 0.97} {
             set pair [expr {$order ? [list $high $low] : [list $low $high]}]
@@ -258,12 +289,23 @@ test dominocheck-worst {the worst copy is taken whichever comes first} -body {
             dict set values fpearly1 -0.4
         }
         set picked [worst $values 2]
-        lappend found [lmap figure {fnpeak fpearly fpfall inside outside still fpfloor} {
+        lappend found [lmap figure {fnpeak fpearly fpfall inside outside still fpfloor held} {
             dict get $picked $figure
         }]
     }
     set found
-} -result {{1.0 -0.2 -0.3 0.02 0.5 0.95 -0.3} {1.0 -0.4 -0.3 0.02 0.5 0.95 -0.4}}
+} -result {{1.0 -0.2 -0.3 0.02 0.5 0.95 -0.3 0.8} {1.0 -0.4 -0.3 0.02 0.5 0.95 -0.4 0.8}}
+
+test dominocheck-held {the held figure is the least of the alike copies and the three watched gates} -body {
+    lmap low {still heldbusy heldbehind heldalone} {
+        set values {fell 1 rise 1 heldbusy 0.9 heldbehind 0.9 heldalone 0.9}
+        foreach {figure value} {fnpeak 1 fpearly -0.2 fpfall -0.2 inside 0.01 outside 0.5 still 0.9} {
+            dict set values ${figure}1 $value
+        }
+        dict set values [expr {$low eq "still" ? "still1" : $low}] 0.7
+        dict get [worst $values 1] held
+    }
+} -result {0.7 0.7 0.7 0.7}
 
 # FIGURES AGAINST THE SECOND SIMULATION
 
@@ -303,7 +345,7 @@ test dominocheck-arrival {dinv_1 evaluates with data at its window and not at th
 
 test dominocheck-hold {the hold figure of dinv_1 is the second simulation's least Y, within 1%} -body {
     set vdd [dict get [::whisk::domino::point $point] vdd]
-    set expected [expr {[dict get [second] still] / $vdd}]
+    set expected [expr {[dict get [second] held] / $vdd}]
     set figure [dict get [study hold] dinv_1]
     puts [format "dominocheck: hold %.4f, second simulation %.4f" $figure $expected]
     within hold $figure $expected

@@ -16,13 +16,13 @@ proc sweep {name lines} {
 
 # DIGEST
 
-test dominosweep-inputs {the digest covers the source schematics, the dense rule with the scripts it reads and its templates, and every bench of the study} -body {
+test dominosweep-inputs {the digest covers the source schematics, the dense rule with the scripts it reads and its templates, and every domino bench} -body {
     ::whisk::domino::inputs
 } -result {cells/inv_1/inv_1.cdl cells/dclkdrv_1/dclkdrv_1.cdl cells/dinv_1/dinv_1.cdl\
 cells/dnand2_1/dnand2_1.cdl whisk/schematic.tcl whisk/devices.tcl whisk/template.tcl\
 templates/sc8t.tcl templates/sc7t.tcl\
 benches/domino_arrival.sp benches/domino_chain.sp benches/domino_current.sp\
-benches/domino_hold.sp benches/domino_oxide.sp}
+benches/domino_hold.sp benches/domino_one_input.sp benches/domino_oxide.sp}
 
 test dominosweep-digest {the digest is sixteen hex digits and repeats} -body {
     set first [::whisk::domino::digest]
