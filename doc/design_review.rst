@@ -58,10 +58,11 @@ Findings of the first review
        on both schematics, and the report fails the studies stage when it
        holds at both. The same bench is the hold row of
        ``signoff/whisk_sc8t_domino.toml`` at both corners on the extracted
-       cells (0.917 to 0.954 VDD at 9dbf03d), and the planted fault
+       cells, with the planted fault
        ``tests/faults/keeper_contact_sc8t.patch``, which leaves out the
-       contact joining dinv_1's keeper stack to FN, fails it at both corners
-       (about 0 VDD). The retargeter's own keeper fault waits for WHISK.
+       contact joining dinv_1's keeper stack to FN. The row fails without
+       the fault too (F1), so the fault shows nothing until the row passes.
+       The retargeter's own keeper fault waits for WHISK.
    * - D4
      - The default gmin adds about 1.8 pA to an inv_1 at 1.8 V.
      - wrong result
@@ -180,8 +181,8 @@ and listed the case in ``signoff/pending`` under ``review:``.
        on any criterion unmet on either (``tests/schematic.test``,
        ``tests/domino.test``). Every short device is drawn at 0.52 or 0.54
        um, which the rule takes to 0.42 um, so no domino device becomes a
-       special device. Both schematics meet every criterion at the chosen
-       supply (``doc/domino.rst``).
+       special device. Both schematics meet every criterion but the hold
+       (F1) at the chosen supply (``doc/domino.rst``).
    * - R4
      - After evaluation, R_n leaks from CLK through KP_p and FP to VGND,
        which a VPWR-only reading misses. Stepped and settled vectors never
@@ -206,3 +207,20 @@ and listed the case in ``signoff/pending`` under ``review:``.
      - still open and listed: ``.ci/run`` at 1105156 took 14.1 minutes
        under ``taskset -c 0,1`` with two of the four configurations, and
        the projection stays open until all four run
+
+Cases found later
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - case
+     - what fails
+     - rule we adopted
+     - status
+   * - F1
+     - A gate with its inputs low discharges Y beside evaluating gates or
+       alone on its dclkdrv_1, and dnand2_1 falls with one input high.
+     - The hold and one-input benches place every gate on each driver.
+     - unmet, listed in ``signoff/pending``

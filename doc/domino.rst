@@ -12,9 +12,9 @@ on their width-rule dense schematics (``libs/whisk_sc7t/cdl/``, written by
 Every figure up to the section Layout comes from ``make domino``
 (``reports/domino.rst``) unless it names ``make domino-sweep``
 (``reports/domino_sweep.rst``), each at the commit named in the first line
-of its report. The sweep ran at 8d79d63 with the C_i sizes of 0ccc14b not
-yet committed, and the digest in its second line is that of the committed
-schematics and benches.
+of its report. The sweep ran at d206412 with changes to documents alone
+not yet committed, and the digest in its second line is that of the
+committed schematics and benches.
 
 Circuit
 -------
@@ -26,7 +26,10 @@ down, and E_n, its gate at VDD, starts to pull Y down against P_p. With the
 input low the keeper stack KE_n, gated by the still-high Y, drains FN to
 CLKN and turns E_n off, so Y stays high. A rising input couples FN above
 VDD through C_i before the keeper has drained it, E_n wins, and KP_p shuts
-P_p off as Y falls.
+P_p off as Y falls. Y stays high only while every gate on the driver holds
+alike. Beside evaluating gates, or alone on its driver, a gate with its
+inputs low discharges Y, and dnand2_1 falls with one input high (section
+Hold beside other gates).
 
 .. list-table:: dinv_1 devices (W / L in um)
    :header-rows: 1
@@ -130,12 +133,13 @@ Clock driver and fanout
 
 In every bench CLK comes from an ideal source and drives both the cells'
 CLK and the input of a dclkdrv_1, whose output is CLKN. Each bench states
-``.param fanout=16``, the number of domino gates on one driver. The gates
-that the bench does not watch switch exactly as one that it does, so the
-bench places that one gate with a 0 V source in its CLKN and an F source
-that draws fanout-1 times its current from CLKN (fanout-2 times the first
-stage's current in the chain). The second simulation of
-``tests/dominocheck.test`` places every gate instead.
+``.param fanout=16``, the number of domino gates on one driver. The hold
+and one-input benches place all sixteen gates on each driver. The other
+benches place the watched gate with a 0 V source in its CLKN and an F
+source that draws fanout-1 times its current from CLKN (fanout-2 times the
+first stage's current in the chain), which stands for gates that switch
+exactly as the watched one. The second simulation of
+``tests/dominocheck.test`` places every gate.
 
 The driver is skewed as the plan draws it: a wide pull-down of four 0.65 um
 fingers and the minimum pull-up of the domino cells (0.54 um, which the
@@ -210,14 +214,18 @@ rise on. The keeper must be weak enough to leave FN high until that input
 arrives, and strong enough to turn E_n off before E_n pulls Y below 0.9 VDD.
 
 In the sweep (``make domino-sweep``), with sixteen gates on one driver,
-both cells meet every criterion on both schematics from 0.71 to 0.95 V at
-tt and from 0.67 to 0.90 V at ss. The lower edge is the dense dnand2_1
-chain, whose second stage is not precharged in time below it (at 0.70 V
-at tt and 0.66 V at ss), as the minimum pull-up of the driver recharges
-CLKN more slowly. At the upper edge the precharged Y sinks under 0.9 VDD
-as the keepers and E_n conduct more: the chain's Y after precharge and
-the hold of both cells at tt 1.00 V, and the dnand2_1 chain (0.896 VDD)
-at ss 0.95 V.
+both cells meet every criterion but the hold on both schematics from 0.71
+to 0.95 V at tt and from 0.67 to 0.90 V at ss. The hold fails wherever the
+cells evaluate, because of the gate beside evaluating gates (section Hold
+beside other gates). Over those ranges its least Y over both cells and
+schematics is 0.659 VDD at best (tt 0.71 V) and 0.749 VDD (ss 0.67 V), and
+it holds only at tt 0.30 to 0.40 V, where no cell evaluates. The lower
+edge is the dense dnand2_1 chain, whose second stage is not precharged in
+time below it (at 0.70 V at tt and 0.66 V at ss), as the minimum pull-up
+of the driver recharges CLKN more slowly. At the upper edge the
+precharged Y sinks under 0.9 VDD as the keepers and E_n conduct more: the
+chain's Y after precharge at tt 1.00 V, and the dnand2_1 chain (0.896
+VDD) at ss 0.95 V.
 
 - The chosen 0.75 V at tt lies 40 mV above the lower edge and 200 mV under
   the upper one.
@@ -301,34 +309,36 @@ sixteen gates on one driver.
    * - 4. least Y over 100 us of evaluation, input low
      - 0.9 or more
      - sc8t
-     - 0.957
-     - 0.962
-     - 0.950
-     - 0.954
+     - 0.635
+     - 0.774
+     - 0.713
+     - 0.739
    * -
      -
      - sc7t
-     - 0.957
-     - 0.958
-     - 0.948
-     - 0.946
+     - 0.609
+     - 0.832
+     - 0.681
+     - 0.792
    * - 4. the same without KE_n and KP_p
      - under 0.9 at one corner
      - sc8t
-     - 0.352
-     - 0.186
-     - 0.789
-     - 0.319
+     - 0.064
+     - 0.042
+     - 0.175
+     - 0.060
    * -
      -
      - sc7t
-     - 0.339
-     - 0.293
-     - 0.770
-     - 0.700
+     - 0.053
+     - 0.084
+     - 0.105
+     - 0.165
 
-Criterion 5 is the section "At 0.30 V" below. Every criterion holds on both
-schematics.
+Criterion 5 is the section "At 0.30 V" below. Criterion 4 fails on both
+schematics, because the hold bench's gate beside evaluating gates discharges
+(section Hold beside other gates). With every gate holding alike it reads
+0.951 to 0.965 on both. Every other criterion holds on both schematics.
 
 The chain is two stages of the same cell with inv_1 between them and inv_1
 as the load, over three clock cycles, on one driver with sixteen gates. Data
@@ -490,10 +500,8 @@ for dinv_1 and 50 ns for dnand2_1, and ``make domino`` fails when the table
 and the study differ. The window is measured at the steps of the list, so
 the true limit lies between the step given and the next one. The larger
 C_i of the drawn cells (section Layout) lengthened the windows, as FN takes
-longer to drain. It is shorter than at the lower supplies of the
-sweep (window column of ``reports/domino_sweep.rst``), while the chain,
-whose second stage takes its input through inv_1, evaluates at both
-corners.
+longer to drain. The sweep leaves the window out wherever the hold
+fails, which is at every supply where the cells evaluate.
 
 At 0.30 V
 ---------
@@ -502,8 +510,8 @@ At tt 0.30 V neither cell evaluates on either schematic. With data rising
 at CLK rise, Y stays at 1.03 to 1.04 VDD 1 us later, and the chain's second
 stage does not fall at all. The coupled input cannot lift FN enough there,
 because C_i is in depletion and every device is deep in subthreshold. The
-hold passes with and without the keepers (0.967 and 0.970 VDD for dinv_1 on
-sc8t), because nothing conducts enough to move Y in 100 us.
+hold passes with and without the keepers (0.946 and 0.931 VDD for dinv_1 on
+sc8t), because nothing conducts enough to move Y far in 100 us.
 
 Hand checks
 -----------
@@ -561,15 +569,20 @@ gate, 1.40 fF a dnand2_1 gate and 1.28 fF of the driver), each averaged at
 CLKN also charges once R_p has raised FNB, hence 1.35.
 
 The second simulation places all sixteen gates on one dclkdrv_1 instead of
-one gate and an F source. For dinv_1 it gives the hold (0.9571 against
-0.9571), the lowest FP (-0.1615 V against -0.1611 V), the chain delay (51.1
-ns against 49.0 ns), the CLKN rise (83.80 ns against 83.79 ns) and the
-window (evaluated with data at 20 ns, not at 50 ns). Its oxide figure is
-1.3518 V against the study's 1.3499 V, 0.9985 of it, just under the check's
-floor of 0.999. The check takes the study as never lower, and the two
-differ in time step (0.5 ns against the oxide bench's 1 ns) and in placing
-the gates. The case stays in as a listed miss in ``signoff/pending``
-(``tests:dominocheck-oxide``).
+one gate and an F source. For dinv_1 it gives the lowest FP (-0.1615 V
+against -0.1611 V), the chain delay (51.1 ns against 49.0 ns), the CLKN
+rise (83.80 ns against 83.79 ns) and the window (evaluated with data at 20
+ns, not at 50 ns). Two checks miss their bands and stay in as listed misses
+in ``signoff/pending``.
+
+- Its oxide figure is 1.3518 V against the study's 1.3499 V, 0.9985 of it,
+  just under the check's floor of 0.999. The check takes the study as never
+  lower, and the two differ in time step (0.5 ns against the oxide bench's
+  1 ns) and in placing the gates (``tests:dominocheck-oxide``).
+- Its hold is 0.6287 against the study's 0.6353, which is 1.0105 of it,
+  over the band of 1%. Both come from the gate beside fifteen evaluating
+  gates, where Y falls steeply once CLKN drops. The second simulation steps
+  at 0.5 ns and the bench by its truncation error (``tests:dominocheck-hold``).
 
 Layout
 ------
@@ -647,20 +660,21 @@ FP routes near their devices, Y crossing them at right angles, and li1
 strips at VPWR between Y and the FN routes in dnand2_1. The redraw took the
 coupling from Y to FP from 0.177 to 0.082 fF in dinv_1, and the coupling
 from Y to FNA and FNB from 0.50 and 0.39 fF to 0.13 fF each in dnand2_1.
-The study, rerun on the new schematics, still meets every criterion at the
-chosen supply, and the sweep's range grew at its upper end (section
-Supply).
+The study, rerun on the new schematics with the hold bench of the time,
+which placed one gate and an F source, met every criterion at the chosen
+supply.
 
 Extracted cells
 ---------------
 
-signoff runs the hold and chain benches on the netlists that it extracts
-from the drawn cells, with CLKN from the extracted dclkdrv_1 at sixteen
-gates, as the rows of the domino configuration. The table sets them beside
-the same benches on the schematics. The figures come from ``signoff sim
-signoff/whisk_sc8t_domino.toml`` with the benches hold and chain, with and
-without ``--schematic``, at 9dbf03d. ``signoff run
-signoff/whisk_sc8t_domino.toml`` at that commit gave the same row figures.
+signoff runs the hold, one-input and chain benches on the netlists that it
+extracts from the drawn cells, with CLKN from the extracted dclkdrv_1 at
+sixteen gates, as the rows of the domino configuration. The table sets the
+hold and chain benches of 9dbf03d beside the same benches on the
+schematics, from ``signoff sim signoff/whisk_sc8t_domino.toml`` with and
+without ``--schematic`` at that commit. Its hold bench placed one gate and
+an F source, so every gate held alike. The hold bench now places every
+gate, and section Hold beside other gates gives its figures.
 
 .. list-table:: Hold and chain, schematic and extracted
    :header-rows: 1
@@ -726,7 +740,8 @@ signoff/whisk_sc8t_domino.toml`` at that commit gave the same row figures.
      - 124 ns
      - 274 ns
 
-Every row figure moves by less than 4%, and each still meets its 0.9 VDD.
+Every figure of the table that a row reads moves by less than 4%, and
+each meets its 0.9 VDD.
 The hold and the precharged Y fall most at tt, where the keepers and E_n
 conduct more against the added load. Two figures that no row binds move by
 more than 10%.
@@ -742,18 +757,96 @@ more than 10%.
   and the driver's minimum pull-up charges that load for all sixteen gates.
   At 274 ns the slowest still leaves most of the 1 us precharge.
 
+Hold beside other gates
+-----------------------
+
+The hold bench watches one gate with its inputs low on each of four
+drivers, and the one-input bench one dnand2_1 with one input rising with
+CLK and the other low on each of six. The other fifteen gates on a driver
+hold alike (inputs low), evaluate with data rising with CLK, evaluate with
+data 10 ns after it (hold bench only), or are absent. The cells hold Y only when every gate
+on the driver holds alike. The figures come from ``signoff sim
+signoff/whisk_sc8t_domino.toml`` with the benches hold and one_input on
+the extracted cells at d206412.
+
+.. list-table:: Least Y over VDD in 100 us of evaluation, extracted cells
+   :header-rows: 1
+
+   * - watched gate
+     - other fifteen gates
+     - dinv_1 tt
+     - dinv_1 ss
+     - dnand2_1 tt
+     - dnand2_1 ss
+   * - inputs low
+     - holding
+     - 0.936
+     - 0.960
+     - 0.926
+     - 0.956
+   * -
+     - evaluating, data with CLK
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * -
+     - evaluating, data 10 ns later
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * -
+     - absent
+     - 0.697
+     - 0.845
+     - 0.682
+     - 0.851
+   * - A or B high, the other low
+     - absent, holding or evaluating
+     -
+     -
+     - 0.000
+     - 0.000
+
+So a gate that should hold discharges as if it had evaluated, and dnand2_1
+computes !((A | B) & CLK). The rows hold_dinv_1, hold_dnand2_1 and
+one_input_dnand2_1 of the domino configuration fail, and stand in
+``signoff/pending``. On the schematics the hold bench gives 0.61 to 0.83
+(``reports/domino.rst``), so criterion 4 fails there too.
+
+At CLK rise FN stands at VDD, so E_n conducts from Y into CLKN as soon as
+CLKN falls. An hvt P_p carries far less current than E_n at the same gate
+voltage (Kit and tool notes, section Device models), and it holds Y only
+because CLKN's fall couples FP below ground through R_n, and only until the
+keeper has drained FN. A transient of the source schematic at tt, not kept
+in the repository, shows both failures.
+
+- Alone on its driver, CLKN falls within 2 ns. FP goes to -0.23 V, Y
+  settles near 0.87 VDD where E_n and P_p balance, and it recovers once the
+  keeper has drained FN, about 20 ns later. The extracted cell carries
+  more load on FP, so its balance lies lower.
+- Beside fifteen evaluating gates, their Y charge holds CLKN between 0.5
+  and 0.25 V for about 30 ns. The keeper, whose source is CLKN, hardly
+  drains FN, and R_n, its gate on the raised CLKN, pulls FP back towards
+  ground. When CLKN then falls, E_n at full gate drive pulls Y down against
+  the weakened P_p, the keeper loses its gate drive with Y, and KP_p turns
+  P_p off.
+- In dnand2_1 the idle input's FN also stands at VDD, so with the other
+  input coupled above VDD the stack conducts as one E_n at full gate drive.
+
 Benches
 -------
 
 Each bench is a plain ngspice deck with a title line, gmin 1e-15 and the
-fanout it states, with both cells side by side, each on its own dclkdrv_1
+fanout it states, with the cells side by side, each on its own dclkdrv_1
 and loaded by inv_1, and figures printed as ``name = number`` (a share of
 VDD, a current in A, a time in s or a voltage in V). The models,
 temperature, ``vdd`` and cells come from the caller, as from signoff's
-``[[bench]]``, so the hold and chain benches serve unchanged as the
-benches of the domino configuration's rows. Both of those print only lower bounds,
-because signoff fails a figure that meets a lone upper bound by being
-negative.
+``[[bench]]``, so the hold, one-input and chain benches serve unchanged as
+the benches of the domino configuration's rows. Those three print only
+lower bounds, because signoff fails a figure that meets a lone upper bound
+by being negative.
 
 .. list-table::
    :header-rows: 1
@@ -761,7 +854,13 @@ negative.
    * - bench
      - prints, for CELL in dinv_1 and dnand2_1
    * - ``domino_hold.sp``
-     - CELL: least Y over 100 us of evaluation with the inputs low
+     - CELL: least Y over 100 us of evaluation with the inputs low, the
+       least of CELL_alike, CELL_busy, CELL_late and CELL_alone, one for
+       each driver of section Hold beside other gates
+   * - ``domino_one_input.sp``
+     - dnand2_1 only: least Y over 100 us of evaluation with one input
+       rising with CLK, the least of dnand2_1_a_alone, _a_holding,
+       _a_busy, _b_alone, _b_holding and _b_busy
    * - ``domino_chain.sp``
      - CELL_fall, CELL_high and, where the second stage fell, CELL_delay;
        CELL_rise, the CLKN rise at the last precharge
@@ -779,7 +878,8 @@ schematics (each M line becomes an instance of the kit's subcircuit) ahead
 of each bench. For sc7t it takes the schematics from ``whisk/schematic.tcl``
 and places the whisk_sc7t cells. It runs each bench once with the cells as
 in the schematic and, for hold and current, once with every device whose
-name begins with KE_n or KP_p removed. The chain also runs at other fanouts,
+name begins with KE_n or KP_p removed. It does not run the one-input
+bench. The chain also runs at other fanouts,
 with the bench's fanout line replaced. The current bench integrates with
 Gear's method, because the trapezoidal rule rang in the source currents
 over the millisecond-long settled windows.

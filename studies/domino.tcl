@@ -870,8 +870,8 @@ are shares of VDD: how far the second stage's Y fell by the end of\
 evaluation, and how high it stood after precharge and with data low. The\
 current ratio is bare over keepers, averaged over 100 us of evaluation, and\
 is left out where the current with the keepers is not above zero. The window\
-is left out where the cell does not hold Y with its input low, because Y\
-then falls with or without data."]
+is left out where the hold bench's least Y is under $high VDD, which includes\
+its gate beside evaluating gates and alone on a driver."]
     foreach cell $cells {
         set table {}
         foreach schematic $schematics {

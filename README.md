@@ -131,15 +131,22 @@ beside it as a second column.
 The domino cells dinv_1, dnand2_1 and dclkdrv_1 are painted like the
 static cells and built by `make sc8t`. `signoff/whisk_sc8t_domino.toml`
 judges them with inv_1, the inter-stage inverter, at the corners of
-`signoff/domino.limits.toml`. Its `hold` and `chain` benches are
-`benches/domino_hold.sp` and `benches/domino_chain.sp` of the study, which
-signoff runs on the netlists it extracts, with CLKN from the extracted
-dclkdrv_1 at sixteen gates. Two planted faults in `tests/faults/` check
-that lvs sees the size of C_i and that the hold row sees dinv_1's keeper.
+`signoff/domino.limits.toml`. Its `hold`, `one_input` and `chain` benches
+are `benches/domino_hold.sp`, `benches/domino_one_input.sp` and
+`benches/domino_chain.sp`, which signoff runs on the netlists it extracts,
+with CLKN from the extracted dclkdrv_1 at sixteen gates. The hold and
+one-input rows fail. A gate with its inputs low discharges Y when the other
+gates on its driver evaluate or when it is alone there, and dnand2_1 falls
+with one input high (`doc/domino.rst`, section Hold beside other gates).
+The domino cells are therefore not fit for a block yet, and the rows stand
+in `signoff/pending`. Two planted faults in `tests/faults/` check that lvs
+sees the size of C_i and that the hold row sees dinv_1's keeper, which
+shows nothing until that row passes.
 
 `make domino` runs the domino operating-point study on the source and
 dense schematics of dinv_1 and dnand2_1, with CLKN from dclkdrv_1
-(`doc/domino.rst`). Each bench of `benches/domino_*.sp` runs at the chosen
+(`doc/domino.rst`). Each bench of `benches/domino_*.sp` but the one-input
+bench runs at the chosen
 supply of each corner (tt 0.75 V 25 C, ss 0.68 V 100 C), with the cells'
 CDLs and once more with the keeper devices removed, and the hold, arrival
 and chain benches also at 0.30 V. The chain runs once more at the fanout
