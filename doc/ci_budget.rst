@@ -20,29 +20,33 @@ are for all four configurations and add up to the 45 minutes.
 =====================================================  ==========  ================
 stage                                                  share       measured
 =====================================================  ==========  ================
-install and unit tests (serial)                        3 min       1.3 min
-cells: paint, GDS, LEF, retargeting, both libraries    2 min       0.1 min
-characterisation and its hand checks, four configs     15 min      3.1 min
-four routed blocks and their tests                     6 min       0.7 min
-four signoff runs with their faults                    5 min       0.9 min
-studies and their hand checks                          12 min      7.7 min
-checkout check (serial)                                2 min       0.3 min
-total                                                  45 min      14.1 min
+install and unit tests (serial)                        3 min       0.8 min
+cells: paint, GDS, LEF, retargeting, both libraries    2 min       0.0 min
+characterisation and its hand checks, four configs     15 min      2.3 min
+four routed blocks and their tests                     6 min       0.5 min
+four signoff runs with their faults                    5 min       3.1 min
+studies and their hand checks                          12 min      7.1 min
+checkout check (serial)                                2 min       0.2 min
+total                                                  45 min      14.0 min
 =====================================================  ==========  ================
 
 The measured column is the run below, in which two configurations of
 four run: whisk_sc8t and whisk_sc8t_domino. Its characterisation is the
 static cells' alone, because the domino characteriser is not written, and
 its only block is the static one. The domino configuration's signoff run
-takes half a minute with its two planted faults, which rebuild the cells
-in a copy of the project and rerun lvs and the hold row.
+takes 2.8 minutes with its two planted faults, which rebuild the cells in
+a copy of the project and rerun lvs and the hold row. Most of it is the
+hold and one-input benches, which place every gate on each driver. If the
+two dense configurations cost the same, the four signoff runs take about
+6 minutes, over their share of 5, which the projection row in
+``signoff/pending`` keeps open.
 
 Measured
 --------
 
 ``tests/stage.sh`` prints every stage of ``make test`` with its wall time and
 core-minutes, and ``.ci/run`` adds the install stage and the total. The run
-below is ``.ci/run`` on a clean clone of commit 1105156 under ``taskset -c
+below is ``.ci/run`` on a clean clone of commit 049d468 under ``taskset -c
 0,1``. It ended in SIGNOFF PASS for whisk_sc8t and SIGNOFF OPEN for
 whisk_sc8t_domino, whose open checks all stand in ``signoff/pending``, and
 left ``git status`` clean.
@@ -50,19 +54,19 @@ left ``git status`` clean.
 ==============  ===========  ============
 stage           2 cores      core-minutes
 ==============  ===========  ============
-install         27 s         not counted
-unit            52.5 s       1.23
-cells           3.5 s        0.06
-char            173.8 s      4.69
-chartest        14.9 s       0.25
-block           35.6 s       0.64
-blocktest       4.9 s        0.08
-signoff         18.7 s       0.58
-signoff-domino  33.6 s       0.86
-studies         368.1 s      11.37
-studiestest     94.1 s       2.56
-checkout        18.4 s       0.31
-total           846 s        22.63
+install         16.0 s       not counted
+unit            32.3 s       0.75
+cells           1.9 s        0.03
+char            125.9 s      3.36
+chartest        11.4 s       0.19
+block           28.6 s       0.53
+blocktest       3.4 s        0.06
+signoff         13.3 s       0.41
+signoff-domino  170.8 s      4.16
+studies         346.2 s      10.79
+studiestest     77.6 s       2.22
+checkout        12.9 s       0.21
+total           841.0 s      22.71
 ==============  ===========  ============
 
 - The char stage characterises inv_1, nand2_1 and aoi21_1 of whisk_sc8t at
@@ -76,10 +80,10 @@ total           846 s        22.63
   The studiestest stage holds both reports to their hand checks, and
   ``tests/dominocheck.test`` simulates dinv_1 once more with all sixteen
   gates of a driver placed. The supply sweep (``make domino-sweep``,
-  1,132 runs, 161 core-minutes on 7 of 8 cores for the report of 0ccc14b)
-  stays out of CI.
+  1,132 runs, 263 core-minutes on 7 of 8 cores for the report committed in
+  4f64072) stays out of CI.
 - Earlier runs on 8 cores spent 17.66 (studies) and 3.58 (studiestest)
-  core-minutes at 94405fb, against 13.93 here. The host's speed moves by a
+  core-minutes at 94405fb, against 13.01 here. The host's speed moves by a
   third between runs (see below), which a share in 2-core minutes absorbs
   as long as the total stays under 45.
 

@@ -204,7 +204,7 @@ and listed the case in ``signoff/pending`` under ``review:``.
        so that a host a third slower still ends within 60, after the review
        of the domino timing found 0.64 wall minutes for each core-minute on
        2 cores. ``doc/ci_budget.rst`` gives every stage its share of the 45.
-     - still open and listed: ``.ci/run`` at 1105156 took 14.1 minutes
+     - still open and listed: ``.ci/run`` at 049d468 took 14.0 minutes
        under ``taskset -c 0,1`` with two of the four configurations, and
        the projection stays open until all four run
 
