@@ -5,8 +5,10 @@
 # Arrival is the latest data edge after CLK rise that a domino cell still
 # evaluates, in ns, the least that the operating-point study measures over
 # the domain's corners and the source and dense schematics, with CLKN from
-# dclkdrv_1 (make domino fails when the two differ). It is more than a
-# vector rule: the characteriser writes it into Liberty as a data-to-CLK
+# dclkdrv_1 (make domino fails when the two differ). Data must stay low
+# until CLK has risen at the gate. An input that is already high at CLK
+# rise is not evaluated, and Y stays high. Arrival is more than a vector
+# rule: the characteriser writes it into Liberty as a data-to-CLK
 # constraint and into Verilog as a timing check that drives Y to X, so a
 # chain whose later stages arrive too late fails in timing and in
 # simulation.

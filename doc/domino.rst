@@ -131,14 +131,15 @@ fingers of 0.52 um or more for the same reason.
 Clock driver and fanout
 -----------------------
 
-In every bench CLK comes from an ideal source and drives both the cells'
-CLK and the input of a dclkdrv_1, whose output is CLKN. Each bench states
-``.param fanout=16``, the number of domino gates on one driver. The hold
-and one-input benches place all sixteen gates on each driver. The other
-benches place the watched gate with a 0 V source in its CLKN and an F
-source that draws fanout-1 times its current from CLKN (fanout-2 times the
-first stage's current in the chain), which stands for gates that switch
-exactly as the watched one. The second simulation of
+In every bench CLK comes from an ideal source with a 1 ns linear edge and
+drives both the cells' CLK and the input of a dclkdrv_1, whose output is
+CLKN. The cells are judged with that edge alone, and a slower CLK edge lies
+outside it. Each bench states ``.param fanout=16``, the number of domino
+gates on one driver. The hold and one-input benches place all sixteen gates
+on each driver. The other benches place the watched gate with a 0 V source
+in its CLKN and an F source that draws fanout-1 times its current from CLKN
+(fanout-2 times the first stage's current in the chain), which stands for
+gates that switch exactly as the watched one. The second simulation of
 ``tests/dominocheck.test`` places every gate.
 
 The driver is skewed as the plan draws it: a wide pull-down of four 0.65 um
@@ -151,7 +152,8 @@ ways.
   gate drive, and the next stage's input arrives later against its keeper.
 - At CLK fall the pull-up recharges CLKN, and R_n only pulls FP down once
   CLKN has risen. With sixteen gates CLKN rises from 20% to 80% of VDD in
-  84 to 214 ns, against 1 us of precharge.
+  84 to 214 ns, against 1 us of precharge, after a cycle in which every
+  gate on the driver held. After an evaluation it rises more slowly.
 
 The study runs the chain at 2, 4, 6, 8, 10, 12, 16, 20, 24 and 32 gates on
 one driver (``make domino-sweep``, fanout table), and ``make domino`` runs
@@ -200,10 +202,11 @@ Supply
      - 0.68 V
      - 100 C
 
-The slow supply is 0.9 of the typical one, as in the static domain, rounded
-to the 10 mV step of the sweep. The clock
-period of the chain bench is 2 us, with 1 us of precharge and 1 us of
-evaluation.
+The domino cells are judged at these two points alone. A slow die below
+100 C and a fast die lie outside them, and the drawn cells fail there. The
+slow supply is 0.9 of the typical one, as in the static domain, rounded to
+the 10 mV step of the sweep. The clock period of the chain bench is 2 us, with
+1 us of precharge and 1 us of evaluation.
 
 The supply is set by a race that the reference study does not have. The
 inter-stage inverter is inv_1, whose hvt pull-up carries 12 to 17 times less
@@ -368,13 +371,13 @@ loads it with two C_i and is the slowest case.
      - 54.8 ns
      - 61.2 ns
    * - sc8t
-     - CLKN rise
+     - CLKN rise, after a cycle in which every gate held
      - 83.8 ns
      - 92.1 ns
      - 110 ns
      - 124 ns
    * - sc7t
-     - CLKN rise
+     - CLKN rise, after a cycle in which every gate held
      - 105 ns
      - 161 ns
      - 137 ns
@@ -497,11 +500,13 @@ rise, and reads Y 1 us after the edge.
 
 The cell table gives the least window over corners and schematics, 20 ns
 for dinv_1 and 50 ns for dnand2_1, and ``make domino`` fails when the table
-and the study differ. The window is measured at the steps of the list, so
-the true limit lies between the step given and the next one. The larger
-C_i of the drawn cells (section Layout) lengthened the windows, as FN takes
-longer to drain. The sweep leaves the window out wherever the hold
-fails, which is at every supply where the cells evaluate.
+and the study differ. Data must stay low until CLK has risen at the gate.
+An input that is already high at CLK rise is not evaluated, and Y stays
+high. The window is measured at the steps of the list, so the true limit
+lies between the step given and the next one. The larger C_i of the drawn
+cells (section Layout) lengthened the windows, as FN takes longer to drain.
+The sweep leaves the window out wherever the hold fails, which is at every
+supply where the cells evaluate.
 
 At 0.30 V
 ---------
@@ -727,7 +732,7 @@ gate, and section Hold beside other gates gives its figures.
      - 59.1 ns
      - 57.6 ns
      - 244 ns
-   * - CLKN rise
+   * - CLKN rise, after a cycle in which every gate held
      - dinv_1
      - 83.8 ns
      - 152 ns

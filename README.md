@@ -15,7 +15,9 @@ Verilog and datasheet views, and a synthesised block routed from them.
 dinv_1 and dnand2_1 and their clock driver dclkdrv_1 are drawn, with their
 layout, schematic and LEF views, and `signoff run
 signoff/whisk_sc8t_domino.toml` judges them with inv_1 at the corners of
-the domino supply domain (tt 0.75 V 25 C, ss 0.68 V 100 C). Their Liberty,
+the domino supply domain (tt 0.75 V 25 C, ss 0.68 V 100 C). The domino
+cells are judged at these two points alone. A slow die below 100 C and a
+fast die lie outside them, and the drawn cells fail there. Their Liberty,
 Verilog and datasheets are not written yet. What the plan holds beyond
 that is listed in `signoff/pending`. Every cell draws the device
 widths of its hd peer. `reports/drive_hd.rst` and `reports/compare_hd.rst`
