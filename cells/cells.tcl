@@ -16,7 +16,9 @@
 # Fanout is the largest number of domino gates on one dclkdrv_1 that still
 # meets the study's chain criterion at both corners on both schematics.
 # Every study bench places that many, and the characteriser writes it as
-# the max_fanout of the driver's output.
+# the max_fanout of the driver's output. The hold and one-input benches
+# place their sixteen gates line by line, so a new fanout means redrawing
+# them as well as changing their fanout line.
 
 set cells {
     inv_1 {

@@ -23,10 +23,11 @@ set late [lindex $::whisk::domino::arrivals [expr {[lsearch -exact $::whisk::dom
 # two stages with data at CLK rise whose first stage is copied to make up
 # the fanout. Three more groups watch one gate with its input low: beside
 # copies whose data rises with CLK (busy) or 10 ns after it (behind), and
-# alone on its driver (alone). FP falls lowest at the CLK fall after an evaluation with the
-# inputs low, coupled through KP_p while CLKN rises slowly and R_n is still
-# off, so one more group of copies with the inputs low has a clock of its own
-# that falls 1 us after its rise, as the oxide bench's does.
+# alone on its driver (alone). FP falls lowest at the CLK fall after an
+# evaluation with the inputs low, coupled through KP_p while CLKN rises
+# slowly and R_n is still off, so one more group of copies with the inputs
+# low has a clock of its own that falls 1 us after its rise, as the oxide
+# bench's does.
 #
 # Each group is a deck of its own, and the decks run together. Steps are at
 # most 0.5 ns, because at tt 0.62 V, where the steps were set, Y of a gate
